@@ -1,0 +1,267 @@
+Design review
+=============
+
+Before any design work started, the plan for ``haytail_ota`` (the haytail
+architecture) was handed, with the haytail requirements and nothing else, to
+readers who had no part in writing it. Concrete cases were worked through the
+plan by reading and hand calculation, backed by short ngspice operating points
+of single devices on the sky130A models, and no OTA was simulated. Rows R1 to
+R13 are the faults shown with a failing case, and rows S1 to S3 come from a
+second reading of the plan argued by reasoning alone. The plan was fixed for
+every row without easing any requirement or limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1. The P tail loop had nothing to sense and the N tail followed the P
+       tail
+     - At tt, 27 C and VCM 0.9 V the P pair folded into N devices on a fixed
+       bias gate, and the P loop's 1:1 copy read 0.8 uA whatever the P tail
+       did, which left its amplifier at a rail. The N loop settled at
+       In = 2 Iref − (Ip_nom − Ip), which collapses both tails where the P
+       pair is off (1.0 to 1.2 V at tt) and fails the op, loop and cmrr
+       benches.
+     - serious
+     - The fold has a mirror on each half, P-type on top for the N pair and
+       N-type at the bottom for the P pair. Each loop senses the diode-side
+       device of its own mirror.
+     - The tail bench prints each tail current over VCM with the other pair
+       off. Not built yet, pending as ``haytail:bench:tail``.
+   * - R2. Both tail loops were positive feedback
+     - In the N tail a rising Itail raised the top diode current, the 1:1 copy
+       pushed more into the current amplifier and the gate of Ms went up. The
+       loop gain was about +A/2 and the tail latched.
+     - serious
+     - Each loop has exactly one inversion. The copy minus IB drives the
+       input diode of the current amplifier, and the diode's partner pulls
+       the gate node of Ms against a device that carries k·Iref. An
+       inverting amplifier behind a diode input was not used, because the
+       diode carries no current at the balance point and the gain vanishes
+       there.
+     - The tailloop bench prints the loop phase at 1 Hz, where 0 deg marks a
+       positive loop. Not built yet, pending as
+       ``haytail_ota:spec:tail_loop_pm``.
+   * - R3. The tail loop crossed over above its own poles
+     - At tt, 27 C with 100 fF on the gate of Ms and β = 1/2, the crossover
+       at gMs/(4π CG) was about 11.5 MHz, above the source-node pole (4 to
+       6 MHz), the sensed mirror node (6 to 8 MHz) and the mirror gate
+       (8 MHz). The tail-loop margin came out between −25 and +20 deg against
+       the specification's 45 deg, and the follower had about 45 deg at a
+       4 MHz UGB.
+     - serious
+     - The crossover is now set by the 1:k partner of R11 and the lag budget
+       of R12. The first fix, a Miller capacitor across a second stage, was
+       withdrawn after R10 and R11. The UGB is brought near 1 MHz and the
+       fold cascodes run at an IB of at least Itail/2.
+     - The tailloop and loop benches at every corner, and the predicted
+       tail-loop margin in the prediction test. Not built yet, pending as
+       ``haytail_ota:spec:tail_loop_pm``,
+       ``haytail_ota:spec:phase_margin`` and ``haytail:prediction_test``.
+   * - R4. Each pair leaves its range inside 0.6 to 1.2 V
+     - A pfet_01v8 of W/L 200/1 at 0.5 uA needs a VSG of 0.97 to 1.01 V at
+       −40 C, which puts the P pair's exit at VCM 0.79 to 0.88 V cold
+       (0.98 V at tt, 27 C), while the N pair reaches down to only about
+       0.6 V at ss, −40 C. At 0.9 V cold the P loop clips and the tailloop
+       bench finds no crossing at tt_m40, ss_m40 and sf_m40, and in the exit
+       band the fading pair's common-mode current leaves 71 to 77 dB of CMRR
+       (ss, −40 C at 0.85 V and tt, 27 C at 1.00 V).
+     - serious
+     - A current switch on each tail, gated from a replica in ``ht_bias``,
+       takes over the tail current before Ms leaves saturation and returns it
+       in equal halves into both inputs of that pair's mirror. The loop stays
+       closed and the common-mode current into the fold stays constant. R13
+       corrects where the handover is placed.
+     - The cmrr bench at 13 VCM points and 15 corners, the tailloop bench at
+       VCM 0.9 V, the printed exit bands, and one run outside CI at the
+       slow-cold and fast-hot crossings. The switch itself is drawn in
+       ``ht_pair_n`` and ``ht_pair_p`` as two devices of the pair's type and
+       size in the pair's common-centroid group. The handover placement and
+       its checks are not built yet, pending as ``haytail_ota:spec:cmrr``,
+       ``haytail_ota:spec:tail_loop_pm``, ``haytail:exit_band`` and
+       ``haytail:crossings``.
+   * - R5. The CMRR model would miss ngspice by far more than 6 dB
+     - Gate and source of an input device move together under common mode,
+       so Cgs carries no current, yet counting it made Cs about 1.0 pF
+       instead of about 0.27 pF and the prediction about 11 dB low. The model
+       also left out the summing stage's residual (the real figure is 100 to
+       120 dB outside the exit band), β = 1/2 (6 dB on the loop gain) and
+       the body effect, which moves the N pair's VGS from 0.42 to 0.56 V with
+       its source at 0.6 V.
+     - serious
+     - Cs counts Csb of both devices, the tail Cdb and wiring, and sits
+       inside the loop. Y(f) = (1/ro + j2πf Cs)/(1 + T(f)) with
+       T = β k A, CMRR = Gm/(ε·abs(Y)/2) with ε taken from the mirror poles,
+       and the gm/ID tables carry a VSB axis.
+     - The prediction test holds CMRR within 6 dB at every VCM point of the
+       tt, 27 C sweep. Not built yet, pending as ``haytail:prediction_test``,
+       ``haytail:design`` and ``haytail:tables``.
+   * - R6. The minimum-L fault cannot fail the cmrr row, and the (1 + A)
+       fault needs a DC figure
+     - At 10 kHz the tail admittance is mostly Cs. A gain device at minimum L
+       drops A from about 990 to 145 at 10 kHz but moves abs(Y) by only about
+       0.2 dB where Ms is saturated, and dropping (1 + A) from Rof moves a
+       10 kHz CMRR prediction by only about 9 dB.
+     - serious
+     - The prediction test includes DC Rof from the tail bench, which the
+       (1 + A) fault moves by about 47 dB in the plan's formula (S3 corrects
+       that formula). The minimum-L entry against the cmrr row is kept and is
+       listed as a miss with its figures if the clean design passes with
+       margin. A second entry of the same patch is judged on DC tail flatness
+       against prediction. The design is not weakened to make a fault catch.
+     - Not built yet, pending as ``haytail:fault:rof_factor``,
+       ``haytail:fault:min_l_cmrr``, ``haytail:fault:min_l_tail`` and
+       ``haytail:prediction_test``.
+   * - R7. The feedback copy sat at the wrong drain voltage
+     - The P loop's nfet copy had its drain at the gate of Ms (about 0.9 V)
+       while the copied device sat near 0.15 V, and an nfet 10/2 at 0.8 uA
+       carries 0.742 uA at 0.15 V against 0.876 uA at 1.2 V. Subtracting IB
+       after the copy raised that error by about 1.6 and the P tail settled
+       near 0.8 uA instead of 1.0 uA.
+     - moderate
+     - The copy and the IB sink are cascoded from the fold's cascode bias,
+       and the tool models the error gain.
+     - The tail bench holds Itail/Iref within 5 % of 2 at every corner. Not
+       built yet, pending as ``haytail:bench:tail``.
+   * - R8. The noise row is out of reach at this current
+     - At VCM 0.9 V only the N pair conducts at the cold corners. Its white
+       noise over 10 kHz is about 4.8 uVrms and reaches 6 to 9 uVrms with the
+       fold and mirror devices, flicker of a 20/2 pair adds about 20 uVrms,
+       and bringing flicker to 2 uVrms would take about 7700 um² of N-pair
+       gate, which pushes the loop poles down.
+     - moderate
+     - No fix at this current. The fold and mirror devices run at low gm/ID,
+       the loop poles set the input area, and the row is printed as unmet
+       with the predicted and measured figures.
+     - ``input_noise`` is a stretch row, printed by the noise bench and
+       gating nothing. The noise bench is not written yet, and the predicted
+       figure is not built yet, pending as ``haytail:design``.
+   * - R9. The tail-to-reference ratio in the requirements contradicts the
+       1:1 mirror (found while the plan was written)
+     - A 1:1 copy of one half of the tail feeds back Itail/2, so the loop
+       holds Itail = 2 Iref and not Iref = 2 Itail as the requirements put
+       it. Coding that phrase literally would mispredict both tails by a
+       factor of 4, and every current-dependent figure with them.
+     - serious
+     - The code states Itail = 2 Iref, the relation the circuit gives, and
+       records why.
+     - The tail bench holds Itail/Iref within 5 % of 2 at every corner,
+       tight enough to catch a factor of 2 either way. Not built yet, pending
+       as ``haytail:bench:tail`` and ``haytail:design``.
+   * - R10. A Miller second stage added a second inversion and kept both
+       tails off
+     - At power-up of the N tail at tt, 27 C the first stage already inverts
+       and a common-source Miller stage inverts again, which makes the loop
+       positive. From zero current the gate node rises, the second stage
+       holds the gate of Ms at VSS and the tail stays at 0, while a
+       non-inverting second stage turns the 100 fF into a negative
+       capacitance and latches.
+     - serious
+     - The current amplifier is a single stage, as in the paper "Low-voltage
+       high CMRR OTA for electrophysiological measurements", section IV. The
+       input diode's partner pulls the gate node of Ms against k·Iref, which
+       is the loop's one inversion, and at zero current the gate is pulled up
+       and the loop starts by itself.
+     - The tailloop bench's phase at 1 Hz and a start-up transient from zero
+       current in the tail bench. Not built yet, pending as
+       ``haytail_ota:spec:tail_loop_pm`` and ``haytail:bench:tail``.
+   * - R11. A Miller capacitor leaves the crossover where R3 found it
+     - Above its dominant pole a Miller loop has T = β gMs/(2π f Cc) whatever
+       the second stage's gain. With β = 1/2, Cc = 100 fF and gMs of 14 to
+       31 uS it crosses at 11 to 25 MHz, above the poles in the loop, and
+       extra MIM at the gate of Ms only lowers the second stage's own pole.
+     - serious
+     - The input diode's partner is a 1:k copy (k about 1/20) against k·Iref,
+       which puts the crossover at β k gMs/(2π C) with the 100 fF at the gate
+       node. Extra MIM is added at that node where k alone cannot do it.
+     - The tailloop bench at every corner and the predicted margin in the
+       prediction test. Not built yet, pending as
+       ``haytail_ota:spec:tail_loop_pm`` and ``haytail:prediction_test``.
+   * - R12. A crossover at a third of the lowest pole leaves about 30 deg
+     - For the N loop at tt, 27 C a crossover at 1.33 MHz against the source
+       node (4 MHz), the sensed node (6 MHz), the mirror gate (8 MHz) and the
+       second stage's pole and zero adds up to 61 deg of lag, leaving 29 deg
+       against the specification's 45 deg. The P loop is worse, with its
+       source-node pole near 3.5 MHz for 200/1 devices and the switch.
+     - serious
+     - The crossover is chosen so that the lags of every pole and zero in the
+       loop add up to at most 40 deg, about a fifth of the lowest pole. The
+       loop gain at 10 kHz stays at 50 or more.
+     - The predicted and measured tail-loop margin at every corner. Not
+       built yet, pending as ``haytail:design``,
+       ``haytail:prediction_test`` and ``haytail_ota:spec:tail_loop_pm``.
+   * - R13. The P switch handed over at VCM 0.9 V at 27 C, where the mismatch
+       row is measured
+     - With 100 mV across the P-side Ms, a pfet_01v8 of 200/1 reaches its
+       half-current point at VCM 0.87 to 0.95 V over the 27 C corners, and a
+       switch gated at the exit carries 40 to 60 % of the P tail at 0.9 V,
+       where VCM steers the tail between pair and switch at about 4.4 uS.
+       With the kit's pfet mismatch that gives about 55 dB median and 44 dB
+       worst of 40 samples against the specification's 60 dB, and smaller
+       switch devices do worse.
+     - serious
+     - The P switch's half-current point is placed near VCM 0.70 V at every
+       temperature, and the N switch's just above the N pair's own exit and
+       at most 0.67 V cold, with the N pair widened if the two handovers
+       overlap by less than about 30 mV. The switch halves are sized like the
+       pair halves and placed in the pair's common-centroid group, and the
+       tool prints the mismatch CMRR at the centre of each handover.
+     - The cmrr_mismatch row at 0.9 V and the printed handover figures. The
+       switch itself is drawn in ``ht_pair_n`` and ``ht_pair_p`` as two
+       devices of the pair's type and size in the pair's common-centroid
+       group. The handover placement and its checks are not built yet,
+       pending as ``haytail_ota:spec:cmrr_mismatch`` and
+       ``haytail:exit_band``.
+   * - S1. Gain, UGB and phase margin are measured at one VCM only
+     - At VCM 0.9 V the P pair has handed over to its switch, but at tt, 27 C
+       and VCM 0.62 V both pairs conduct and Gm is about 1.8 times higher.
+       With the fold and mirror poles at 3 UGB as read at 0.9 V, the follower
+       has about 63 deg at 0.9 V but about 49 deg at 0.62 V against the
+       specification's 55 deg, and the P pair's own gain and UGB are never
+       measured, nor its tail loop except through the switch.
+     - serious
+     - The loop and tailloop benches run at every VCM point of the cmrr row
+       as the project's own gating rows. The fold and mirror poles are sized
+       against the highest UGB over VCM.
+     - Not built yet, pending as ``haytail:bench:loop_over_vcm``.
+   * - S2. A static offset breaks 80 dB inside a handover
+     - At 27 C and VCM 0.70 V, Gm is about 17 uS and falls by about 80 uS/V,
+       so an input offset Vos gives a relative common-mode gain of Vos times
+       4.8 per volt. A 1 % (4 nA) difference between the separate top IB sink
+       and bottom IB source flows into OUT as 0.24 mV of offset and leaves
+       about 59 dB, where 80 dB needs about 20 uV.
+     - serious
+     - Both diode branches are fed from one floating IB. The term
+       Vos·dln(Gm)/dVCM is added to the CMRR equation and its budget, and
+       systematic offset is held below 20 uV through both handovers.
+     - Not built yet, pending as ``haytail:offset_cmrr``.
+   * - S3. The Rof formula ignores the 1:k partner and β
+     - With k = 1/20 and β = 1/2 the loop gain is A/40, and the DC Rof that
+       the tail bench measures is about (1 + β k A) ro, some 32 dB below
+       Rf + (1 + A) ro. The prediction test then either fails before the
+       (1 + A) patch is applied, which makes the fault prove nothing, or
+       needs a tolerance wider than 32 dB.
+     - serious
+     - Rof is predicted as Rf + (1 + β k A) ro, with the reason recorded
+       beside the equation. The Rof fault counts as caught only if the
+       unpatched prediction test passes.
+     - Not built yet, pending as ``haytail:rof_loop_gain`` and
+       ``haytail:fault:rof_factor``.
+
+Apart from ``ht_pair_n`` and ``ht_pair_p``, whose layout, guard ring and tail
+current switch are being built now, no part of the OTA exists yet, and none of
+the tests or runs in the last column has been run. Each of them stands in
+``signoff/pending`` under the key given.
+
+Changes to the architecture
+---------------------------
+
+If you change the architecture, the change gets the same review before design
+work on it starts. Readers with no part in the change get the requirements and
+the changed plan, and every fault they can show with a failing case is added
+to the table above with its fix and the test or run that will cover it.
