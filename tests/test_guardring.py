@@ -1,5 +1,6 @@
 """Guard-ring check tests."""
 
+import re
 import random
 import tomllib
 from pathlib import Path
@@ -127,7 +128,10 @@ def test_contact_gap_limit(tmp_path):
     # 5 licons gone: 6 x 510 - 170 - 2 x 330 = 2230 nm > 2000 nm
     problems = guardring.check(edit(path, drop_contacts("ht_pair_n", 5)))
     assert 6 * pitch - cut - 2 * width == 2230
-    assert len(problems) == 1 and "2.230 um of outer edge with no licon" in problems[0]
+    assert len(problems) == 1
+    reported = float(re.search(r"has ([0-9.]+) um of outer edge with no licon", problems[0]).group(1))
+    # the ring width is estimated from area over perimeter, which a tap bar moves by about 1 nm
+    assert reported == pytest.approx(2.230, abs=0.005)
 
     # 4 licons gone: 5 x 510 - 170 - 2 x 330 = 1720 nm < 2000 nm
     assert guardring.check(edit(path, drop_contacts("ht_pair_n", 4))) == []
