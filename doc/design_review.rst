@@ -6,8 +6,9 @@ architecture) was handed, with the haytail requirements and nothing else, to
 readers who had no part in writing it. Concrete cases were worked through the
 plan by reading and hand calculation, backed by short ngspice operating points
 of single devices on the sky130A models, and no OTA was simulated. Rows R1 to
-R13 are the faults shown with a failing case, and rows S1 to S3 come from a
-second reading of the plan argued by reasoning alone. The plan was fixed for
+R13 are the faults shown with a failing case, rows S1 to S3 come from a
+second reading of the plan argued by reasoning alone, and rows H1 and H2 were
+found by the single-device runs of the hand sizing of the input pairs. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -234,7 +235,9 @@ every row without easing any requirement or limit of the specification.
        so an input offset Vos gives a relative common-mode gain of Vos times
        4.8 per volt. A 1 % (4 nA) difference between the separate top IB sink
        and bottom IB source flows into OUT as 0.24 mV of offset and leaves
-       about 59 dB, where 80 dB needs about 20 uV.
+       about 59 dB, where 80 dB needs about 20 uV. The first reading had
+       accepted 1 to 3 mV of offset from the two IBs as sound, which by this
+       case leaves only 40 to 45 dB inside a handover.
      - serious
      - Both diode branches are fed from one floating IB. The term
        Vos·dln(Gm)/dVCM is added to the CMRR equation and its budget, and
@@ -252,16 +255,38 @@ every row without easing any requirement or limit of the specification.
        unpatched prediction test passes.
      - Not built yet, pending as ``haytail:rof_loop_gain`` and
        ``haytail:fault:rof_factor``.
+   * - H1. The N pair's cold exit left the N switch no room
+     - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
+       nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
+       plan's figure of about 0.6 V and the N switch's limit of 0.67 V.
+     - serious
+     - The N pair and its switch halves are widened to 80/1, which exits at
+       0.647 V with gm up 3 %. The source capacitance of the N tail grows by
+       about 65 fF.
+     - Single-device operating points in the hand sizing report (runs named
+       there). The printed exit bands are not built yet, pending as
+       ``haytail:exit_band``.
+   * - H2. The P pair exits below the planned P handover at sf, −40 C
+     - Found in the same runs. At sf, −40 C the P pair exits at VCM 0.695 V,
+       below the P switch's planned half-current point of 0.70 V, so the P
+       loop would clip before its switch takes over.
+     - serious
+     - The P switch's half-current point moves to about 0.68 V, set by its
+       replica in ``ht_bias``. If the two handovers then overlap by less than
+       30 mV, the N pair is widened again (160/1 exits at 0.626 V).
+     - Not built yet, pending as ``haytail:cells:ht_bias`` and
+       ``haytail:exit_band``.
 
-Apart from ``ht_pair_n`` and ``ht_pair_p``, whose layout, guard ring and tail
-current switch are being built now, no part of the OTA exists yet, and none of
-the tests or runs in the last column has been run. Each of them stands in
-``signoff/pending`` under the key given.
+Apart from ``ht_pair_n`` and ``ht_pair_p``, whose layout, guard rings and tail
+current switch are drawn and pass DRC, LVS and extraction in ``signoff run``,
+no part of the OTA exists yet, and none of the tests or runs in the last
+column has been run except the hand sizing runs of H1 and H2. Each of them
+stands in ``signoff/pending`` under the key given.
 
 Changes to the architecture
 ---------------------------
 
-If you change the architecture, the change gets the same review before design
-work on it starts. Readers with no part in the change get the requirements and
-the changed plan, and every fault they can show with a failing case is added
-to the table above with its fix and the test or run that will cover it.
+When later work changes the architecture, give the change the same review
+before you build it: readers who had no part in it get the requirements and
+the changed plan, work concrete cases through it at the worst corner, and
+report only faults they can show. Add their findings to the table above.

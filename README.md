@@ -6,14 +6,19 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 
 | cell | state | contents |
 | --- | --- | --- |
-| `ht_pair_n` | drawn, signed off in DRC, LVS and extraction | nfet_01v8 pair and its tail current switch, common-centroid, dummies, P+ guard ring |
-| `ht_pair_p` | drawn, signed off in DRC, LVS and extraction | pfet_01v8 pair and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
+| `ht_pair_n` | drawn, clean in DRC, LVS and extraction | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
+| `ht_pair_p` | drawn, clean in DRC, LVS and extraction | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
 | `ht_tail_n`, `ht_tail_p` | not built | tail transistor, current amplifier with 100 fF MIM compensation, cascoded feedback mirror and IB sink |
-| `ht_fold` | not built | P-type top and N-type bottom mirrors of the summing stage |
+| `ht_fold` | not built | P-type top and N-type bottom mirrors of the summing stage, both diode branches fed from one floating IB |
 | `ht_bias` | not built | bias from the IBIAS pin |
 | `haytail_ota` | not built | the block that is signed off |
 
-Every item that is not built or not met stands in `signoff/pending` with its reason.
+Every item that is not built or not met stands in `signoff/pending` with its reason. The parts not built yet must keep these rules, from the design review (rows S1 to S3 and H2):
+
+- The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows. The fold and mirror poles are sized against the highest UGB over VCM, which is where both pairs conduct.
+- One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT. The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
+- Rof is predicted as Rf + (1 + β k A) ro, because the loop gain that holds the tail is β k A and not A. The Rof fault counts as caught only if the unpatched prediction test passes.
+- The P switch hands over near VCM 0.68 V, below the P pair's exit at sf, −40 C (0.695 V).
 
 Ports of each pair cell:
 
@@ -23,7 +28,7 @@ Ports of each pair cell:
 | DP, DN | drains: the INP half and the switch half that returns current into DP, and likewise for DN |
 | TAIL | common source of all four devices, the tail node |
 | SW | gates of both switch halves |
-| VSS | P+ ring and substrate (both cells); body of the N pair |
+| VSS | P+ ring and substrate (both cells), body of the N pair |
 | VDD | N+ ring and N-well, body of the P pair (`ht_pair_p` only) |
 
 ## Setting up and running
