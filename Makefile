@@ -8,13 +8,18 @@ SIGNOFF ?= signoff
 # The sources run from src/ directly, so that a patched copy of the tree runs its own code.
 export PYTHONPATH := $(CURDIR)/src
 
+CORNERS := tt ss ff sf fs
+TABLES := $(CORNERS:%=build/tables/%.npz)
+SWEEP := src/haytail/gmid/sweep.py src/haytail/gmid/sweep.sp.j2 src/haytail/gmid/grid.toml
+JOBS ?= $(shell nproc)
+
 PAIRS := ht_pair_n ht_pair_p
 GDS := $(PAIRS:%=build/gds/%.gds)
 NETLISTS := $(PAIRS:%=cells/%.spice)
 
-.PHONY: all venv netlists layout guard-rings signoff test clean
+.PHONY: all venv tables netlists layout guard-rings signoff test clean
 
-all: netlists layout guard-rings
+all: tables netlists layout guard-rings
 
 venv: $(VENV)/.installed
 
@@ -22,6 +27,13 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# one ngspice run a corner, side by side on the cores
+tables: venv
+	$(MAKE) --no-print-directory -j $(JOBS) $(TABLES)
+
+build/tables/%.npz: $(SWEEP) | venv
+	$(PY) -m haytail.gmid.sweep $* --out $@
 
 netlists: venv
 	$(PY) -m haytail.netlist
