@@ -17,9 +17,12 @@ PAIRS := ht_pair_n ht_pair_p
 GDS := $(PAIRS:%=build/gds/%.gds)
 NETLISTS := $(PAIRS:%=cells/%.spice)
 
-.PHONY: all venv tables netlists layout guard-rings signoff test clean
+DESIGN := build/design.json
+TYPICAL := tt_27
 
-all: tables netlists layout guard-rings
+.PHONY: all venv tables size netlists layout guard-rings sim prediction-test signoff test clean
+
+all: tables size netlists layout guard-rings sim
 
 venv: $(VENV)/.installed
 
@@ -35,8 +38,14 @@ tables: venv
 build/tables/%.npz: $(SWEEP) | venv
 	$(PY) -m haytail.gmid.sweep $* --out $@
 
-netlists: venv
-	$(PY) -m haytail.netlist
+size: tables
+	$(MAKE) --no-print-directory $(DESIGN)
+
+$(DESIGN): $(TABLES) sizing/hand.toml sizing/tail_n.toml $(wildcard src/haytail/design/*.py) | venv
+	$(PY) -m haytail.design --out $@
+
+netlists: size
+	$(PY) -m haytail.netlist --design $(DESIGN)
 
 layout: venv
 	$(PY) -m haytail.layout --out build/gds $(PAIRS)
@@ -44,10 +53,19 @@ layout: venv
 guard-rings: layout
 	$(PY) -m haytail.layout.guardring $(GDS)
 
+# every bench at the typical corner, on the schematics
+sim: netlists
+	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_n --schematic --corner $(TYPICAL)
+
+# predictions of the sizing record against ngspice, at the typical corner
+prediction-test: netlists
+	$(PY) -m haytail.design.check --design $(DESIGN) --corner $(TYPICAL)
+
 signoff: netlists layout guard-rings
 	$(SIGNOFF) run signoff/haytail_ota.toml
 
-test: venv
+test: netlists
 	$(PY) -m pytest -q
 
 clean:

@@ -1,6 +1,7 @@
 """Cell netlists rendered from the Jinja2 templates in cells/templates."""
 
 import argparse
+import json
 import tomllib
 from pathlib import Path
 
@@ -36,6 +37,14 @@ def render_pair(cell, record, templates):
         ports=spec.ports, body=spec.body, devices=devices, dummies=dummies)
 
 
+def render_design(cell, design, templates, width=5.0):
+    """Netlist of a cell that the sizing loop sized, from the sizing record."""
+    entry = design["ht_tail_n"]
+    return environment(templates).get_template(f"{cell}.spice.j2").render(
+        d=entry["devices"], amp_fingers=entry["amp_fingers"], mim_units=entry["mim_units"],
+        mim=entry["mim"], width=_um(width), um=_um)
+
+
 def _um(value):
     return f"{value:g}"
 
@@ -43,6 +52,7 @@ def _um(value):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="render the cell netlists")
     parser.add_argument("--record", default=str(ROOT / "sizing" / "hand.toml"))
+    parser.add_argument("--design", default="build/design.json")
     parser.add_argument("--out", default=str(ROOT / "cells"))
     args = parser.parse_args(argv)
     with open(args.record, "rb") as handle:
@@ -51,6 +61,12 @@ def main(argv=None):
     for cell in ("ht_pair_n", "ht_pair_p"):
         path = Path(args.out) / f"{cell}.spice"
         path.write_text(render_pair(cell, record, templates))
+        print(f"netlist: wrote {path}")
+    with open(args.design) as handle:
+        design = json.load(handle)
+    for cell in ("ht_tail_n", "ht_fold"):
+        path = Path(args.out) / f"{cell}.spice"
+        path.write_text(render_design(cell, design, templates))
         print(f"netlist: wrote {path}")
 
 

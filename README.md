@@ -40,7 +40,7 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement and runs the guard-ring check. `make test` runs the tests with pytest. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement and runs the guard-ring check. `make test` runs the tests with pytest. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
 
 The build needs these tools on the machine:
 
@@ -67,9 +67,24 @@ laygo2's own GDS writer is not used, because it drops instance orientation and p
 
 The guard rings are checked by the project's own layout check (`python -m haytail.layout.guardring`), because RC extraction cannot see a missing ring. It fails unless every gate lies inside a closed tap ring of the right type that carries contacts along its whole length.
 
+## gm/ID tables
+
+`make tables` writes `build/tables/CORNER.npz` for tt, ss, ff, sf and fs. Each corner is one ngspice run in its own folder (`build/tables/run_CORNER`, one thread), which loads the kit's combined library once and sweeps L, VGS, VDS, VSB and temperature for nfet_01v8 and pfet_01v8 at the layout's finger width. The grid is in `src/haytail/gmid/grid.toml`, and the five runs go side by side on the cores in about a minute. Only a table whose sources changed is made again.
+
+You read a table with `haytail.gmid`:
+
+```python
+from haytail import gmid
+table = gmid.load("tt")
+point = table.lookup("nfet_01v8", temp=27, length=1.0, vds=0.5, vsb=0.1, gm_id=20)
+print(point.vgs, point.id, point.gm, point.scaled(16).cgs)
+```
+
+A lookup gives one finger of the table's width, and `scaled(fingers)` gives a device. L must be one of the swept lengths, because the kit's models are binned in L, and every other axis is interpolated only inside its swept range. `reports/gmid.md` shows the curves at tt, 27 C. A small table made by the same sweep on a coarse grid is kept for the tests in `tests/cases/gmid_small`, with the script that made it.
+
 ## Sizing
 
-The pair sizes come from a first hand calculation in `sizing/hand.toml`, explained in `reports/hand_sizing.md`. The gm/ID tables, the design equations and the sizing loop of the plan are not built yet.
+The pair sizes come from a first hand calculation in `sizing/hand.toml`, explained in `reports/hand_sizing.md`. The design equations and the sizing loop of the plan are not built yet.
 
 ## Documents
 
@@ -77,3 +92,4 @@ The pair sizes come from a first hand calculation in `sizing/hand.toml`, explain
 | --- | --- |
 | `doc/design_review.rst` | the design review: each failing case found in the plan, its fix and the test or run that covers it |
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
+| `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
