@@ -46,7 +46,8 @@ every row without easing any requirement or limit of the specification.
        diode carries no current at the balance point and the gain vanishes
        there.
      - The tailloop bench prints the loop phase at 1 Hz, where 0 deg marks a
-       positive loop. Not built yet, pending as
+       positive loop. For the N loop (tailloop_n) it is 180 deg at every
+       corner. The specification's bench over both loops is pending as
        ``haytail_ota:spec:tail_loop_pm``.
    * - R3. The tail loop crossed over above its own poles
      - At tt, 27 C with 100 fF on the gate of Ms and β = 1/2, the crossover
@@ -127,8 +128,10 @@ every row without easing any requirement or limit of the specification.
      - moderate
      - The copy and the IB sink are cascoded from the fold's cascode bias,
        and the tool models the error gain.
-     - The tail bench holds Itail/Iref within 5 % of 2 at every corner. Not
-       built yet, pending as ``haytail:bench:tail``.
+     - The tail bench holds Itail/Iref within 5 % of 2 at every corner. For
+       the N tail it measures 1.990 to 1.991. The copy's cascode runs at the
+       sensed cascode's current density, so both drains sit at one voltage.
+       The P tail is pending as ``haytail:bench:tail_p``.
    * - R8. The noise row is out of reach at this current
      - At VCM 0.9 V only the N pair conducts at the cold corners. Its white
        noise over 10 kHz is about 4.8 uVrms and reaches 6 to 9 uVrms with the
@@ -169,8 +172,10 @@ every row without easing any requirement or limit of the specification.
        is the loop's one inversion, and at zero current the gate is pulled up
        and the loop starts by itself.
      - The tailloop bench's phase at 1 Hz and a start-up transient from zero
-       current in the tail bench. Not built yet, pending as
-       ``haytail_ota:spec:tail_loop_pm`` and ``haytail:bench:tail``.
+       current in the tail bench. For the N loop both are built: 180 deg at
+       1 Hz and a start-up within 1.4 us from a gate at 0 V, at every corner.
+       The P loop is pending as ``haytail_ota:spec:tail_loop_pm`` and
+       ``haytail:bench:tail_p``.
    * - R11. A Miller capacitor leaves the crossover where R3 found it
      - Above its dominant pole a Miller loop has T = β gMs/(2π f Cc) whatever
        the second stage's gain. With β = 1/2, Cc = 100 fF and gMs of 14 to
@@ -253,8 +258,9 @@ every row without easing any requirement or limit of the specification.
      - Rof is predicted as Rf + (1 + β k A) ro, with the reason recorded
        beside the equation. The Rof fault counts as caught only if the
        unpatched prediction test passes.
-     - Not built yet, pending as ``haytail:rof_loop_gain`` and
-       ``haytail:fault:rof_factor``.
+     - Built for the N tail. The prediction test holds DC Rof within 6 dB at
+       tt, 27 C (0.82 GOhm predicted, 0.87 GOhm measured), and the
+       ``rof_factor`` fault, which drops the factor, fails it.
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
@@ -266,6 +272,17 @@ every row without easing any requirement or limit of the specification.
      - Single-device operating points in the hand sizing report (runs named
        there). The printed exit bands are not built yet, pending as
        ``haytail:exit_band``.
+   * - H3. Devices drawn with the kit's nf do not hold their ratios
+     - Found while the N tail was built. At sf, −40 C an nfet of W 20 um
+       and nf 4 carries 4.38 times the current of one 5 um finger at the
+       same bias, and a pfet 3.52 times. With the loop's ratios drawn that
+       way the tail settled 6 % low at sf, −40 C and 7 % high at fs, −40 C.
+     - serious
+     - Every cell draws one instance per 5 um finger, as the gm/ID tables
+       are swept. The tail now holds Itail/Iref within 0.6 % of 2 at every
+       corner.
+     - The tail bench at every corner (N tail report). The pending
+       ``haytail:bench:tail_p`` row covers the P tail.
    * - H2. The P pair exits below the planned P handover at sf, −40 C
      - Found in the same runs. At sf, −40 C the P pair exits at VCM 0.695 V,
        below the P switch's planned half-current point of 0.70 V, so the P
@@ -277,11 +294,12 @@ every row without easing any requirement or limit of the specification.
      - Not built yet, pending as ``haytail:cells:ht_bias`` and
        ``haytail:exit_band``.
 
-Apart from ``ht_pair_n`` and ``ht_pair_p``, whose layout, guard rings and tail
-current switch are drawn and pass DRC, LVS and extraction in ``signoff run``,
-no part of the OTA exists yet, and none of the tests or runs in the last
-column has been run except the hand sizing runs of H1 and H2. Each of them
-stands in ``signoff/pending`` under the key given.
+``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
+``signoff run``. The N tail loop and the top mirror of the summing stage are
+netlisted and run on their schematics (S3, R7 and H3 above). No other part of
+the OTA exists yet, and the tests and runs in the last column that name a
+pending key have not been run. Each of them stands in ``signoff/pending``
+under the key given.
 
 Changes to the architecture
 ---------------------------

@@ -8,8 +8,9 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 | --- | --- | --- |
 | `ht_pair_n` | drawn, clean in DRC, LVS and extraction | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
 | `ht_pair_p` | drawn, clean in DRC, LVS and extraction | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
-| `ht_tail_n`, `ht_tail_p` | not built | tail transistor, current amplifier with 100 fF MIM compensation, cascoded feedback mirror and IB sink |
-| `ht_fold` | not built | P-type top and N-type bottom mirrors of the summing stage, both diode branches fed from one floating IB |
+| `ht_tail_n` | sized and netlisted, not drawn | tail transistor Ms, current amplifier with a 1:4 partner and 100 fF MIM at the gate of Ms, cascoded 1:1 feedback copy and IB sink |
+| `ht_tail_p` | not built | the same in the other polarity |
+| `ht_fold` | top mirror netlisted, the rest not built | P-type top and N-type bottom mirrors of the summing stage, both diode branches fed from one floating IB |
 | `ht_bias` | not built | bias from the IBIAS pin |
 | `haytail_ota` | not built | the block that is signed off |
 
@@ -17,7 +18,6 @@ Every item that is not built or not met stands in `signoff/pending` with its rea
 
 - The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows. The fold and mirror poles are sized against the highest UGB over VCM, which is where both pairs conduct.
 - One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT. The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
-- Rof is predicted as Rf + (1 + β k A) ro, because the loop gain that holds the tail is β k A and not A. The Rof fault counts as caught only if the unpatched prediction test passes.
 - The P switch hands over near VCM 0.68 V, below the P pair's exit at sf, −40 C (0.695 V).
 
 Ports of each pair cell:
@@ -31,6 +31,17 @@ Ports of each pair cell:
 | VSS | P+ ring and substrate (both cells), body of the N pair |
 | VDD | N+ ring and N-well, body of the P pair (`ht_pair_p` only) |
 
+Ports of `ht_tail_n`:
+
+| port | meaning |
+| --- | --- |
+| TAIL | drain of Ms, to the N pair's TAIL |
+| SENSE | gate of the top mirror, whose diode-side device carries Itail/2 + IB |
+| VCASP, VCASN | gates of the P and N cascodes |
+| NBIAS | gate of the IB sink, shared with the fold's IB sink |
+| IREF | Iref is drawn out of this pin; the loop holds Itail = 2 Iref |
+| VDD, VSS | supplies |
+
 ## Setting up and running
 
 On a fresh machine, two commands do all the set-up:
@@ -40,7 +51,17 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement and runs the guard-ring check. `make test` runs the tests with pytest. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the N tail loop, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27 on the schematics. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+
+| target | does |
+| --- | --- |
+| `make tables` | the gm/ID tables, one ngspice run a corner |
+| `make size` | `build/design.json` and `reports/predictions.md` from the tables |
+| `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
+| `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
+| `make sim` | the tail and tailloop_n benches at tt_27 |
+| `make prediction-test` | the N tail's predictions against ngspice at tt_27 |
+| `make signoff` | `signoff run signoff/haytail_ota.toml` |
 
 The build needs these tools on the machine:
 
@@ -84,7 +105,20 @@ A lookup gives one finger of the table's width, and `scaled(fingers)` gives a de
 
 ## Sizing
 
-The pair sizes come from a first hand calculation in `sizing/hand.toml`, explained in `reports/hand_sizing.md`. The design equations and the sizing loop of the plan are not built yet.
+The pair sizes come from a first hand calculation in `sizing/hand.toml`, explained in `reports/hand_sizing.md`.
+
+The N tail loop is sized by `haytail.design` from the gm/ID tables. `sizing/tail_n.toml` fixes the device lengths and finger counts, the bias and the search. For each candidate, the loop predicts the operating point, A = gMs (ro1 || roM2), the loop gain T = beta k A with beta = 1/2, the dominant pole at the gate of Ms and the poles at the tail node, the fold node, the mirror gate, the copy and the amplifier's input, at all 15 corners. It takes the first candidate, in order of MIM area and then of k, whose non-dominant poles add at most 40 deg of lag at the crossover and whose loop gain at 10 kHz is at least 50 at every corner. Rof is predicted as Rf + (1 + beta k A) ro, because the loop gain that multiplies ro is beta k A. The loop holds Itail = 2 Iref, because the 1:1 copy reads one half of the tail; the requirements word this as Iref at twice the tail, which a 1:1 copy of one half cannot give.
+
+`make prediction-test` runs the tail and tailloop_n benches at tt_27 and holds Rof within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2 and the loop margin within 10 deg of the predictions. A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) is a `[[fault]]` entry that must fail it.
+
+## Benches
+
+| bench | prints |
+| --- | --- |
+| `benches/tail.sp` (tail) | the N tail current at VCM 0.6, 0.9, 1.2 and 1.5 V, the lowest VCM where it stays within 5 %, Rof at 1 Hz, Itail/Iref, A from the operating point, and a start-up from zero gate voltage |
+| `benches/tailloop_n.sp` (tailloop_n) | the N tail's loop gain from two injections at the tail node: margin, crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+
+The specification's tailloop bench covers both tail loops, so it waits for `ht_tail_p`; `reports/tail_n.md` gives the N loop at every corner.
 
 ## Documents
 
@@ -93,3 +127,5 @@ The pair sizes come from a first hand calculation in `sizing/hand.toml`, explain
 | `doc/design_review.rst` | the design review: each failing case found in the plan, its fix and the test or run that covers it |
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
+| `reports/predictions.md` | the N tail's predicted figures at every corner |
+| `reports/tail_n.md` | the N tail loop measured at every corner |

@@ -13,7 +13,7 @@ The two cells hold 1120 um² of gate.
 
 ## Operating points
 
-You can reproduce every figure in this report with the decks listed under Runs. Each deck loads the kit's combined library at one corner and draws one instance per device, with W the total width and nf the finger count, as the kit's schematic symbols do. Drain and source diffusion areas follow the same symbols. A DC sweep of the gate in 0.5 mV steps finds the voltage that gives 0.4 uA at a drain-source voltage of 0.5 V, and an operating point at that voltage gives the small-signal figures. Csb and Cdb are the junction capacitance plus the intrinsic one. All figures are for one device.
+You can reproduce every figure in this report with the decks listed under Runs. Note that these decks draw each device as one kit instance with nf fingers, and the kit's nf does not scale a finger's current linearly (the N tail report gives 4.38 times one finger for nf 4 where 4 is meant). The cells draw one instance per finger, so the figures here are not exactly the cells'. For nf 4 the 9.5 % difference in current is about 3 mV of VGS in weak inversion; for the nf 8 and nf 40 devices here it was not measured, and the decks were not run again. Each deck loads the kit's combined library at one corner and draws one instance per device, with W the total width and nf the finger count, as the kit's schematic symbols do. Drain and source diffusion areas follow the same symbols. A DC sweep of the gate in 0.5 mV steps finds the voltage that gives 0.4 uA at a drain-source voltage of 0.5 V, and an operating point at that voltage gives the small-signal figures. Csb and Cdb are the junction capacitance plus the intrinsic one. All figures are for one device.
 
 nfet_01v8, 40/1:
 
