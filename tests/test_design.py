@@ -1,0 +1,246 @@
+"""Tail loop design equations and sizing tests."""
+
+import inspect
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haytail import gmid
+from haytail.design import equations as eq
+from haytail.design import tail
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL_TABLE = ROOT / "build" / "tables" / "tt.npz"
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+# current amplifier and loop gain
+
+def test_current_amp_gain():
+    # 20 uS x (100 MOhm || 100 MOhm) = 20e-6 x 50e6 = 1000
+    gain = eq.current_amp_gain(20e-6, 100e6, 100e6)
+    print(f"A = {gain:.6g}")
+    assert gain == pytest.approx(1000, rel=1e-9, abs=0)
+
+
+def test_loop_gain():
+    # 1/2 x 1/4 x 1000 = 125
+    gain = eq.loop_gain(1000, 0.25, beta=0.5)
+    print(f"T = {gain:.6g}")
+    assert gain == pytest.approx(125, rel=1e-9, abs=0)
+
+    # sensed half is the default
+    assert eq.loop_gain(1000, 0.25) == pytest.approx(125, rel=1e-9, abs=0)
+
+
+def test_output_resistance():
+    # 1 MOhm + (1 + 1/2 x 1/4 x 1000) x 10 MOhm = 1e6 + 126 x 1e7 = 1.261 GOhm
+    resistance = eq.output_resistance(1e6, 1000, 10e6, 0.25, beta=0.5)
+    print(f"Rof = {resistance:.6g} Ohm")
+    assert resistance == pytest.approx(1.261e9, rel=1e-9, abs=0)
+
+    # forms without the loop gain, or with the paper's 1 + A, are far off
+    bare = 1e6 + 10e6
+    paper = 1e6 + (1 + 1000) * 10e6
+    print(f"against Rf + ro: {db(resistance / bare):.1f} dB, "
+          f"against Rf + (1 + A) ro: {db(paper / resistance):.1f} dB")
+    assert abs(db(resistance / bare)) > 12
+    assert abs(db(resistance / paper)) > 12
+
+
+def test_tail_current():
+    # 2 x 0.4 uA = 0.8 uA
+    current = eq.tail_current(0.4e-6)
+    print(f"Itail = {current:.6g} A")
+    assert current == pytest.approx(0.8e-6, rel=1e-12, abs=0)
+    assert current != pytest.approx(0.2e-6, rel=0.1, abs=0)
+
+
+# loop response and crossover
+
+def test_loop_response_at_dominant_pole():
+    # 100 / (1 + j) has magnitude 100 / sqrt(2) = 70.71 and phase -45 deg
+    response = eq.loop_response(1e4, 100, 1e4)
+    print(f"|T| = {abs(response):.6g}, phase {math.degrees(np.angle(response)):.4g} deg")
+    assert abs(response) == pytest.approx(100 / math.sqrt(2), rel=1e-9, abs=0)
+    assert math.degrees(np.angle(response)) == pytest.approx(-45, abs=1e-9)
+
+
+def test_crossover_single_pole():
+    # |T| = 1 at fp sqrt(t0^2 - 1), about 1000 x 10 kHz = 10 MHz, where the phase is near -90 deg
+    frequency, margin = eq.crossover(1000, 1e4)
+    print(f"single pole: crossover {frequency:.6g} Hz, margin {margin:.4g} deg")
+    assert frequency == pytest.approx(1e7, rel=1e-3, abs=0)
+    assert margin == pytest.approx(90, abs=0.1)
+
+
+def test_crossover_with_pole_at_crossover():
+    # A second pole at t0 fp / sqrt(2) puts |T| = t0 fp / (f sqrt(2)) = 1 at that pole,
+    # which adds 45 deg of lag to the dominant pole's 90, so the margin is about 45 deg.
+    t0, dominant = 1000, 1e4
+    second = t0 * dominant / math.sqrt(2)
+    frequency, margin = eq.crossover(t0, dominant, [second])
+    print(f"second pole at {second:.6g} Hz: crossover {frequency:.6g} Hz, margin {margin:.4g} deg")
+    assert frequency == pytest.approx(second, rel=1e-3, abs=0)
+    assert margin == pytest.approx(45, abs=0.2)
+
+
+def test_extra_lag():
+    # atan(1) + atan(0.1) - atan(0.01) = 45 + 5.7106 - 0.5729 = 50.1377 deg
+    lag = eq.extra_lag(1e6, [1e6, 1e7], [1e8])
+    print(f"lag = {lag:.6g} deg")
+    assert lag == pytest.approx(50.1377, abs=1e-3)
+
+
+# tail node
+
+def test_tail_admittance_at_dc():
+    # 1 / (10 MOhm x (1 + 99)) = 1 nS
+    admittance = eq.tail_admittance(0.0, 10e6, 100e-15, 99)
+    print(f"Y(0) = {admittance:.6g} S")
+    assert admittance.real == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert admittance.imag == pytest.approx(0, abs=1e-18)
+
+
+def test_tail_admittance_at_high_frequency():
+    # At 1 GHz the loop gain is down to about 1e-3, so Y = j 2 pi 1e9 x 100 fF = j 628.3 uS.
+    frequency = 1e9
+    loop = eq.loop_response(frequency, 100, 1e4)
+    admittance = eq.tail_admittance(frequency, 10e6, 100e-15, loop)
+    print(f"Y(1 GHz) = {admittance:.6g} S")
+    assert admittance.imag == pytest.approx(6.2832e-4, rel=1e-3, abs=0)
+    assert abs(admittance.real) < 1e-2 * admittance.imag
+
+
+def test_source_capacitance():
+    # 30 fF + 20 fF + 50 fF, and 5 fF of wiring on top
+    bare = eq.source_capacitance(30e-15, 20e-15, 50e-15)
+    wired = eq.source_capacitance(30e-15, 20e-15, 50e-15, 5e-15)
+    print(f"Cs = {bare * 1e15:.6g} fF, {wired * 1e15:.6g} fF with wiring")
+    assert bare == pytest.approx(100e-15, rel=1e-12, abs=0)
+    assert wired == pytest.approx(105e-15, rel=1e-12, abs=0)
+
+    # check no gate-source capacitance is taken
+    names = list(inspect.signature(eq.source_capacitance).parameters)
+    print(f"Cs parameters: {', '.join(names)}")
+    assert not any("gs" in name for name in names)
+
+
+def test_matched_cmrr():
+    # |0.6 + 0.8j| nS = 1 nS, so 20 uS / (0.01 x 1 nS / 2) = 4e6, or 132.04 dB
+    cmrr = eq.matched_cmrr_db(20e-6, 0.01, 0.6e-9 + 0.8e-9j)
+    print(f"CMRR = {cmrr:.6g} dB")
+    assert cmrr == pytest.approx(db(4e6), abs=1e-9)
+    assert cmrr == pytest.approx(132.04, abs=0.01)
+
+
+def test_pole():
+    # 1 uS / (2 pi x 1 pF) = 159.155 kHz
+    frequency = eq.pole(1e-6, 1e-12)
+    print(f"pole = {frequency:.6g} Hz")
+    assert frequency == pytest.approx(159154.94, rel=1e-6, abs=0)
+
+
+# refusals
+
+def test_parallel_refuses_non_positive():
+    assert eq.parallel(100e6, 100e6) == pytest.approx(50e6, rel=1e-12, abs=0)
+    for resistances in ((1e6, 0.0), (1e6, -1e6), (-1.0,)):
+        with pytest.raises(ValueError):
+            eq.parallel(*resistances)
+        print(f"parallel{resistances} refused")
+
+
+def test_crossover_refuses_low_gain():
+    for t0 in (1.0, 0.5):
+        with pytest.raises(ValueError):
+            eq.crossover(t0, 1e4)
+        print(f"crossover with t0 = {t0} refused")
+
+
+def test_pole_refuses_zero_capacitance():
+    with pytest.raises(ValueError):
+        eq.pole(1e-6, 0.0)
+    print("pole with no capacitance refused")
+
+
+# sizing helpers
+
+def test_worst():
+    rising = {"a": {"x": 1}, "b": {"x": 2}}
+    falling = {"a": {"x": 2}, "b": {"x": 1}}
+    assert tail.worst(rising, "x") == ("a", 1)
+    assert tail.worst(rising, "x", lowest=False) == ("b", 2)
+    assert tail.worst(falling, "x") == ("b", 1)
+    assert tail.worst(falling, "x", lowest=False) == ("a", 2)
+    print("worst picks the least and the greatest in both orders")
+
+    # check an empty set is refused
+    with pytest.raises(ValueError):
+        tail.worst({}, "x")
+
+
+def test_corner_name():
+    names = [tail.corner_name("tt", 27), tail.corner_name("ss", -40), tail.corner_name("ff", 85)]
+    print(f"corner names: {', '.join(names)}")
+    assert names == ["tt_27", "ss_m40", "ff_85"]
+
+
+def test_mim_capacitance():
+    # 2 fF/um2 x (6.9 + 0.15) x (6.9 + 0.15) um = 2e-15 x 49.7025 = 99.405 fF
+    capacitance = tail.mim_capacitance(6.9, 6.9)
+    print(f"MIM unit = {capacitance * 1e15:.6g} fF")
+    assert capacitance == pytest.approx(99.405e-15, rel=1e-9, abs=0)
+
+
+# tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tail.load_tables(root=tmp_path)
+    print("empty table folder refused")
+
+
+def test_garbled_table_fails(tmp_path):
+    generator = np.random.default_rng(130)
+    for process in tail.PROCESSES:
+        (tmp_path / f"{process}.npz").write_bytes(generator.bytes(64))
+    with pytest.raises((gmid.TableError, ValueError)) as error:
+        tail.load_tables(root=tmp_path)
+    print(f"garbled table refused: {error.value}")
+
+
+# prediction at the typical corner
+
+@pytest.fixture(scope="module")
+def typical_table():
+    if not TYPICAL_TABLE.is_file():
+        pytest.fail(f"no gm/ID table at {TYPICAL_TABLE}; `make tables` builds it")
+    return gmid.load("tt")
+
+
+@pytest.mark.parametrize("amp_fingers", tail.load_config()["search"]["amp_fingers"])
+def test_predict_typical(typical_table, record, amp_fingers):
+    config = tail.load_config()
+    entry = record[config["pair"]["record"]]
+    pair = {"device": entry["device"], "l": entry["l"], "fingers": entry["fingers"]}
+    prediction = tail.predict(typical_table, 27, config, pair, amp_fingers, mim_units=1)
+    lowest = min(prediction["poles"].values())
+    print(f"tt_27, k = 1/{amp_fingers}: A {prediction['a']:.4g}, T {prediction['t0']:.4g}, "
+          f"Rof {prediction['rof']:.4g} Ohm, dominant {prediction['dominant']:.4g} Hz, "
+          f"crossover {prediction['crossover']:.4g} Hz, lowest other pole {lowest:.4g} Hz")
+
+    # tail current and loop gain
+    assert prediction["itail_ratio"] == 2
+    assert prediction["k"] == pytest.approx(1 / amp_fingers, rel=1e-12, abs=0)
+    loop = 0.5 * prediction["a"] / amp_fingers
+    assert prediction["t0"] == pytest.approx(loop, rel=1e-12, abs=0)
+    assert prediction["rof"] == pytest.approx((1 + loop) * prediction["ro"], rel=1e-12, abs=0)
+
+    # crossover between the dominant pole and the next
+    assert prediction["dominant"] < prediction["crossover"] < lowest
