@@ -244,3 +244,11 @@ def test_predict_typical(typical_table, record, amp_fingers):
 
     # crossover between the dominant pole and the next
     assert prediction["dominant"] < prediction["crossover"] < lowest
+
+
+def test_crossover_margin_goes_negative_past_180_degrees():
+    # the loop crosses near 1.6 MHz, where three poles at 1 MHz lag 3 x 57 deg and
+    # the dominant pole 90 deg: 262 deg in all, past 180, so the margin is about -82 deg
+    frequency, margin = eq.crossover(1000, 1e4, [1e6, 1e6, 1e6])
+    print(f"crossover {frequency:.3g} Hz, margin {margin:.1f} deg")
+    assert margin < 0

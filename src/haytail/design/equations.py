@@ -71,7 +71,9 @@ def crossover(t0, dominant, poles=(), zeros=()):
         else:
             high = middle
     frequency = math.sqrt(low * high)
-    phase = math.degrees(np.angle(loop_response(frequency, t0, dominant, poles, zeros)))
+
+    # sum the phase of each factor, so that a lag past 180 deg gives a negative margin
+    phase = -math.degrees(math.atan(frequency / dominant)) - extra_lag(frequency, poles, zeros)
     return frequency, 180.0 + phase
 
 

@@ -1,7 +1,6 @@
 """Sizing of the N tail loop from the gm/ID tables."""
 
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from haytail import gmid
@@ -30,39 +29,19 @@ def mim_capacitance(w, l):
     return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
 
 
-@dataclass
-class Device:
-    """Small-signal values of one device at its bias, in SI units."""
-
-    id: float
-    gm: float
-    gds: float
-    gmb: float
-    cgg: float
-    cgs: float
-    cgd: float
-    cdb: float
-    csb: float
-    vgs: float
-
-
 def bias(table, spec, temp, current, vds, vsb=0.0, fingers=None):
     """Look up one device of `fingers` fingers carrying `current` at VDS and VSB."""
     fingers = fingers or spec["fingers"]
     width = table.width * fingers
-    point = table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
-                         id_w=current / width).scaled(fingers)
-    return Device(point.id, point.gm, point.gds, point.gmb, point.cgg, point.cgs, point.cgd,
-                  point.cdb, point.csb, point.vgs)
+    return table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
+                        id_w=current / width).scaled(fingers)
 
 
 def at_vgs(table, spec, temp, vgs, vds, vsb=0.0, fingers=None):
     """Look up one device at a gate voltage, for a device that is off."""
     fingers = fingers or spec["fingers"]
-    point = table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
-                         vgs=vgs).scaled(fingers)
-    return Device(point.id, point.gm, point.gds, point.gmb, point.cgg, point.cgs, point.cgd,
-                  point.cdb, point.csb, point.vgs)
+    return table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
+                        vgs=vgs).scaled(fingers)
 
 
 def predict(table, temp, config, pair, amp_fingers, mim_units):

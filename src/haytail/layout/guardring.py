@@ -6,13 +6,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from haytail.layout.readback import read_gds
 from haytail.layout.rules import LAYERS
 
 # lets a 0.33 um ring at the 0.51 um pitch lose up to four licons in a row
 MAX_CONTACT_GAP = 2.0  # um
-
-# first record of every GDS
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def check(path):
@@ -132,22 +130,7 @@ def contact_gap(ring, contacts):
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such GDS")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise ValueError(f"{path}: not a GDS (no HEADER record at the start)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path}: not a readable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise ValueError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
-    top = tops[0]
+    layout, top = read_gds(path)
     top.flatten(True)
     return layout, top
 

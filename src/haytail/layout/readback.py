@@ -6,6 +6,9 @@ from pathlib import Path
 import klayout.db as kdb
 from laygo2.object.physical import Instance
 
+# first record of every GDS
+GDS_HEADER = b"\x00\x06\x00\x02"
+
 # KLayout (rotation in quarter turns, mirrored about x first) to laygo2
 ORIENTATIONS = {
     (0, False): "R0",
@@ -29,22 +32,34 @@ def placements(design):
     return rows
 
 
-def read_placements(path, top_name):
-    """(cell, x, y, orientation) of every instance in the top cell of a GDS, in nm."""
+def read_gds(path):
+    """A GDS with exactly one top cell, as a klayout.db layout and that cell."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such GDS")
+    with open(path, "rb") as handle:
+        if handle.read(4) != GDS_HEADER:
+            raise ValueError(f"{path}: not a GDS (no HEADER record at the start)")
     layout = kdb.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         raise ValueError(f"{path}: not a readable GDS ({error})") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if tops != [top_name]:
-        raise ValueError(f"{path}: top cells are {tops}, expected only {top_name}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise ValueError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]
+
+
+def read_placements(path, top_name):
+    """(cell, x, y, orientation) of every instance in the top cell of a GDS, in nm."""
+    layout, top = read_gds(path)
+    if top.name != top_name:
+        raise ValueError(f"{path}: top cell is {top.name}, expected {top_name}")
     scale = layout.dbu * 1000
     rows = []
-    for inst in layout.cell(top_name).each_inst():
+    for inst in top.each_inst():
         array = inst.cell_inst
         if array.is_regular_array():
             raise ValueError(f"{path}: arrayed instance of {inst.cell.name} is not a grid placement")
