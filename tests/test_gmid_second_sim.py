@@ -57,10 +57,12 @@ op
 INSTANCES = {"x1": ("nfet_01v8", "outn", "vgn"), "x2": ("pfet_01v8", "outp", "vgp"),
              "x3": ("pfet_01v8", "outs", "vgs")}
 
-# table quantities from the BSIM4 operating point, formed as the sweep forms them
+# table quantities from the BSIM4 operating point, formed as the sweep forms them; Cgg is
+# measured apart, from the gate current of an AC drive, so that it sees every overlap
 FORMS = {"id": "abs({m}[id])", "gm": "{m}[gm]", "gds": "{m}[gds]", "gmb": "{m}[gmbs]",
-         "cgg": "{m}[cgg]", "cgs": "-{m}[cgs]", "cgd": "-{m}[cgd]",
+         "cgs": "-{m}[cgs] + {m}[cgso]", "cgd": "-{m}[cgd] + {m}[cgdo]",
          "cdb": "{m}[capbd] - {m}[cdb]", "csb": "{m}[capbs] - {m}[csb]", "vth": "abs({m}[vth])"}
+AC_FREQUENCY = 1000.0
 
 RESULT = re.compile(r"^(x\d)_(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
@@ -73,6 +75,16 @@ def control_lines(instances):
         for name, form in FORMS.items():
             figures += [f"let {instance}_{name} = {form.format(m=model)}",
                         f"print {instance}_{name}"]
+
+    # every gate is driven at once; each device has its own gate source and AC-grounded terminals
+    figures += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+    for instance, (device, output, source) in instances.items():
+        figures += [f"let {instance}_cgg = abs(imag(i({source})))/(2*pi*{AC_FREQUENCY:g})",
+                    f"print {instance}_cgg"]
+    figures += ["destroy all"]
+
+    # drain-current noise of each device in turn
+    for instance, (device, output, source) in instances.items():
         noise += [f"noise v({output}) {source} lin 2 1 10001",
                   "setplot previous",
                   f"let {instance}_noise_1hz = onoise_spectrum[0]",

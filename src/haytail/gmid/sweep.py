@@ -16,7 +16,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
 # model quantities saved at every point, as BSIM4 names them in ngspice
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "capbd", "capbs", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "capbd", "capbs", "vth",
+              "cgso", "cgdo")
 PARAMETERS = ("length", "temp", "vsb", "vds")
 DC_FILE = "dc.txt"
 NOISE_FILES = ("noise_n.txt", "noise_p.txt")
@@ -153,9 +154,10 @@ def parse(workdir, corner, grid):
         table[f"{device}/gm"] = raw["gm"]
         table[f"{device}/gds"] = raw["gds"]
         table[f"{device}/gmb"] = raw["gmbs"]
-        table[f"{device}/cgg"] = raw["cgg"]
-        table[f"{device}/cgs"] = -raw["cgs"]
-        table[f"{device}/cgd"] = -raw["cgd"]
+        # BSIM4's cgg, cgs and cgd are intrinsic only, so the overlaps are added here
+        table[f"{device}/cgg"] = raw["cgg"] + raw["cgso"] + raw["cgdo"]
+        table[f"{device}/cgs"] = -raw["cgs"] + raw["cgso"]
+        table[f"{device}/cgd"] = -raw["cgd"] + raw["cgdo"]
         table[f"{device}/cdb"] = raw["capbd"] - raw["cdb"]
         table[f"{device}/csb"] = raw["capbs"] - raw["csb"]
         table[f"{device}/vth"] = np.abs(raw["vth"])

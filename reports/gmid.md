@@ -6,7 +6,7 @@ The gm/ID tables hold the small-signal figures of the kit's two 1.8 V devices ov
 | --- | --- | --- |
 | `id` | A | drain current (magnitude) |
 | `gm`, `gds`, `gmb` | S | gate, output and body transconductance |
-| `cgg`, `cgs`, `cgd` | F | gate capacitances from the model's charge equations |
+| `cgg`, `cgs`, `cgd` | F | gate capacitances from the model's charge equations, plus the gate overlaps (cgso, cgdo) that BSIM4 reports apart |
 | `cdb`, `csb` | F | drain-body and source-body capacitance, junction plus intrinsic |
 | `vth` | V | threshold voltage (magnitude) |
 | `noise_1hz`, `noise_10khz` | A/√Hz | drain-current noise density at 1 Hz and 10001 Hz |
@@ -65,7 +65,7 @@ The following features of the tables look wrong or unusual. None was traced to i
 
 The pfet gm/ID falls in two steps. It leaves the weak-inversion plateau at about 1e-11 to 1e-10 A/um, flattens at 14 to 18 1/V over one to four decades of density, and falls again in strong inversion. At L 0.15 um and 0.18 um it rises again along the way (from 14.2 to 15.3 1/V at 0.15 um, between 1.6e-08 and 2.9e-07 A/um). At L 2 um and longer there is a smaller rise of under 0.1 1/V near VGS 0.95 V. The nfet curves fall smoothly. The tabulated gm matches the slope of ln ID against VGS, so the shape is in the model's current and is not a parsing error. Because of this shape, the pfet reaches gm/ID 20 at far lower densities than the nfet. An inversion coefficient computed from the ratio of gm/ID to the plateau (as in `reports/hand_sizing.md`) assumes a single smooth transition, which the pfet does not have.
 
-Cgd is negative at some points. At tt this happens at 13280 of 61320 nfet points and 18231 of 61320 pfet points. The negative values occur only at L 0.5 um and shorter for the nfet and L 1 um and shorter for the pfet, and they grow more frequent as VDS rises. The lowest values are −0.055 fF for the nfet and −0.36 fF for the pfet (7 % of its Cgg). The other four corners look the same, and the lowest value there is −0.54 fF (pfet at ff). Note also that Cgs and Cgd stay far below any overlap capacitance of a 5 um finger (Cgd is under 0.001 fF in weak inversion at L 1 um and longer). The gate capacitances in the tables therefore appear to be the intrinsic parts only, and you must add the overlap capacitance before using them as a load.
+BSIM4 reports the gate overlap capacitances (cgso, cgdo) apart from its intrinsic Cgg, Cgs and Cgd, and the sweep adds them, about 1.2 fF for a 5 um nfet finger. The intrinsic Cgd alone is negative at some short-channel points (at tt down to −0.055 fF for the nfet and −0.36 fF for the pfet). With the overlaps the tables' Cgd is positive at every nfet point and at least −0.008 fF for the pfet at tt. A second simulation of one finger at gm/ID 20 measures Cgg from the gate current of an AC drive and agrees with the table within 0.04 % (tests/test_gmid_second_sim.py). The figures in this report were read from tables made before the overlaps were added, and none of them uses a capacitance.
 
 The drain noise is too low in deep weak inversion. Below about 2e-12 A/um, the 10 kHz noise density is far under the shot-noise level 2qID. At the plotted bias its square falls to about 1 % of 2qID for the nfet and to 0.01 % for the pfet. Below about 1e-15 A/um the 1 Hz density is lower than the 10 kHz density at some bias points (8309 pfet and 914 nfet points of the tt table). In that same region the pfet 1 Hz density also falls while the current rises, at 542 points of the tt table (all below 5e-19 A/um, by up to 8 % a 25 mV step). These densities are far below the 2 to 5 nA/um at which the hand-sized input pairs run.
 

@@ -39,7 +39,7 @@ The lowest VCM column is where the tail current falls 5 % below its value at 0.9
 
 ## Against the predictions
 
-`make prediction-test` holds the sizing record's predictions against these benches at tt_27 (Rof within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, loop margin within 10 deg). At tt_27 the predicted Rof is 0.82 GOhm against 0.87 GOhm measured, A 977 against 974, and the margin 64.2 deg against 67.8 deg. At the other corners the predicted margin lies 2.4 to 4.0 deg below the measured one, and the predicted crossover within 2 % of the measured.
+`make prediction-test` holds the sizing record's predictions against these benches at tt_27 (Rof within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, loop margin within 10 deg). At tt_27 the predicted Rof is 0.82 GOhm against 0.87 GOhm measured, A 977 against 974, and the margin 63.3 deg against 67.8 deg. Over all corners the predicted margin lies 3.2 to 5.6 deg below the measured one, and the predicted crossover 2 to 4 % below the measured. The predictions count the gate overlap capacitance, which the gm/ID tables add to BSIM4's intrinsic Cgg, Cgs and Cgd; the sizing loop does not model the zeros in the loop.
 
 ## A finding on the kit's nf
 
