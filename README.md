@@ -14,7 +14,7 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 | `ht_bias` | not built | bias from the IBIAS pin |
 | `haytail_ota` | not built | the block that is signed off |
 
-Every item that is not built or not met stands in `signoff/pending` with its reason. The parts not built yet must keep these rules, from the design review (rows S1 to S3 and H2):
+Every item that is not built or not met stands in `signoff/pending` with its reason. The parts not built yet must keep these rules, from the design review (rows S1, S2 and H2):
 
 - The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows. The fold and mirror poles are sized against the highest UGB over VCM, which is where both pairs conduct.
 - One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT. The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
@@ -68,7 +68,8 @@ The build needs these tools on the machine:
 | tool | used for |
 | --- | --- |
 | `signoff` | the project's sign-off: DRC with KLayout's sky130 deck and Magic, LVS with netgen, extraction with Magic, and re-simulation against the specification table |
-| ngspice, Magic, netgen, KLayout | called by `signoff` |
+| ngspice | the gm/ID sweep, and called by `signoff` |
+| Magic, netgen, KLayout | called by `signoff` |
 | SKY130A in `$PDK_ROOT` | device models and rule decks |
 | Python 3.11 with venv, make, patch | the build and the tests |
 
