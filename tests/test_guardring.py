@@ -99,24 +99,18 @@ def test_intact_pair_passes(cell, tmp_path):
     assert guardring.check(build(cell, tmp_path)) == []
 
 
-@pytest.mark.parametrize("cell, suffix, phrase", [
-    ("ht_pair_n", "_ring", "nfet gates not enclosed by a closed P+"),
-    ("ht_pair_p", "_ring", "pfet gates not enclosed by a closed N+"),
-    ("ht_pair_p", "_outer_ring", "N-well holding pfets not enclosed by a closed P+"),
-])
-def test_removed_ring_fails(cell, suffix, phrase, tmp_path):
-    problems = guardring.check(edit(build(cell, tmp_path), drop_rings(suffix)))
-    print("\n".join(problems))
-    assert any(phrase in problem for problem in problems)
-
-
-@pytest.mark.parametrize("cell, ring, phrase", [
+RING_CASES = [
     ("ht_pair_n", "ht_pair_n_ring", "nfet gates not enclosed by a closed P+"),
     ("ht_pair_p", "ht_pair_p_ring", "pfet gates not enclosed by a closed N+"),
     ("ht_pair_p", "ht_pair_p_outer_ring", "N-well holding pfets not enclosed by a closed P+"),
-])
-def test_ring_gap_fails(cell, ring, phrase, tmp_path):
-    problems = guardring.check(edit(build(cell, tmp_path), cut_gap(ring)))
+]
+
+
+@pytest.mark.parametrize("damage", ["removed", "gap"])
+@pytest.mark.parametrize("cell, ring, phrase", RING_CASES)
+def test_damaged_ring_fails(damage, cell, ring, phrase, tmp_path):
+    edit_ring = drop_rings(ring[len(cell):]) if damage == "removed" else cut_gap(ring)
+    problems = guardring.check(edit(build(cell, tmp_path), edit_ring))
     print("\n".join(problems))
     assert any(phrase in problem for problem in problems)
 
