@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from haytail.layout import export, pair, primitives, readback
-from haytail.layout.rules import rule
+from haytail.layout.rules import LABELS, rule
 
 
 @pytest.fixture(scope="module")
@@ -125,3 +125,32 @@ def test_readback_fails_on_garbled_file(built_n, tmp_path):
     garbled.write_bytes(path.read_bytes()[:300])
     with pytest.raises(ValueError):
         readback.compare(garbled, design)
+
+
+SWAP = {"DP": "DN", "DN": "DP", "INP": "INN", "INN": "INP"}
+
+
+def _mirrored(nets):
+    return [SWAP.get(net, net) for net in reversed(nets)]
+
+
+def test_track_orders_read_the_same_from_either_end():
+    assert _mirrored(pair.CHANNEL_TRACKS) == pair.CHANNEL_TRACKS
+    assert _mirrored(pair.GATE_TRACKS) == pair.GATE_TRACKS
+
+
+def test_straps_mirror_each_other():
+    left, right = pair.STRAPS
+    assert _mirrored(left) == right
+    assert sorted(set(left + right)) == sorted(pair.CHANNEL_TRACKS + pair.GATE_TRACKS)
+
+
+def test_strap_labels(built_n):
+    _, path = built_n
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layer = layout.layer(*LABELS["met3"])
+    labels = Counter(shape.text_string for shape in layout.top_cell().shapes(layer).each()
+                     if shape.is_text())
+    # TAIL and SW carry a strap over each dummy column
+    assert labels == {"DP": 1, "DN": 1, "INP": 1, "INN": 1, "TAIL": 2, "SW": 2}

@@ -15,8 +15,15 @@ DEVICES = {
     "C": ("SW", "DP"),
     "D": ("SW", "DN"),
 }
-GATE_TRACKS = ["INP", "INN", "SW"]
-CHANNEL_TRACKS = ["DP", "DN", "TAIL"]
+# Track orders that read the same from either end, so that DP and DN each lie beside TAIL
+# and each gate track is reached from one row without crossing the other input.
+GATE_TRACKS = ["INP", "SW", "INN"]
+CHANNEL_TRACKS = ["DP", "TAIL", "DN"]
+
+# met3 straps over the left and right dummy columns, from the left edge. Each dummy column
+# mirrors the other with DP and DN, and INP and INN, exchanged: a strap couples most to the
+# array column beside it, so DP and DN both take the inner place.
+STRAPS = (["SW", "INP", "TAIL", "DP"], ["DN", "TAIL", "INN", "SW"])
 
 
 @dataclass
@@ -68,6 +75,14 @@ def centroid_pattern(rows, columns, devices="ABCD"):
         pattern[row] = list(order * (columns // count))
         pattern[rows - 1 - row] = pattern[row][::-1]
     return pattern
+
+
+def net_tracks(plan, net):
+    """Heights of one net's met2 tracks in a period."""
+    if net in GATE_TRACKS:
+        return [plan.gate_tracks[GATE_TRACKS.index(net)]]
+    index = CHANNEL_TRACKS.index(net)
+    return [plan.lower_tracks[index], plan.upper_tracks[index]]
 
 
 def build(spec, tech=None):
@@ -144,17 +159,19 @@ def build(spec, tech=None):
         for y in plan.lower_tracks + plan.gate_tracks + plan.upper_tracks:
             dsn.route(grid=grids["m1m2"], mn=[[first, level(period, y)], [last, level(period, y)]])
 
-    # met3 straps over the whole array join each net's tracks, gate nets over the left dummies
+    # met3 straps over both dummy columns join each net's tracks
     strap_layer_pins = []
     bottom, top = track(0, tracks[0]), track(periods - 1, tracks[-1])
-    for nets, column, rows_of in ((GATE_TRACKS, 0, [plan.gate_tracks]),
-                                  (CHANNEL_TRACKS, columns + 1, [plan.lower_tracks, plan.upper_tracks])):
+    strap_count = tech["grids"]["strap"]["count"]
+    for column, nets in zip((0, columns + 1), STRAPS):
+        if len(nets) != strap_count:
+            raise ValueError(f"{spec.cell}: {len(nets)} straps over a dummy column, the grid has {strap_count}")
         for index, net in enumerate(nets):
-            m = column * tech["grids"]["strap"]["count"] + index
+            m = column * strap_count + index
             dsn.route(grid=grids["m2m3"], mn=[[m, bottom], [m, top]])
             for period in range(periods):
-                for channel in rows_of:
-                    dsn.via(grid=grids["m2m3"], mn=[m, track(period, channel[index])])
+                for y in net_tracks(plan, net):
+                    dsn.via(grid=grids["m2m3"], mn=[m, track(period, y)])
             strap_layer_pins.append((net, m, bottom, top))
 
     # rings: the tied ring around the array, and an outer P+ ring for a P pair
@@ -207,13 +224,13 @@ def build(spec, tech=None):
                 dsn.append(Rect(xy=[[x_off + x0, min(ya, yb)], [x_off + x1, max(ya, yb)]],
                                 layer=["met1", "drawing"], netname=spec.body))
 
-    # ports on the met3 straps and the rings
+    # ports on the met3 straps and the rings; TAIL and SW have a strap on each side
     grid = grids["m2m3"]
     for net, m, n0, n1 in strap_layer_pins:
         (x0, y0), (x1, y1) = grid[m, n0], grid[m, n1]
         half = tech["grids"]["strap"]["width"] // 2
         dsn.append(Pin(xy=[[x0 - half, y0], [x1 + half, y1]], layer=["met3", "pin"],
-                       netname=net, name=net))
+                       netname=net, name=f"{net}_{m}"))
     for prim in rings:
         x0, y0, x1, y1 = prim.bbox
         net = "VSS" if prim.kind == "ptap" else "VDD"
