@@ -17,6 +17,10 @@ PAIRS := ht_pair_n ht_pair_p
 GDS := $(PAIRS:%=build/gds/%.gds)
 NETLISTS := $(PAIRS:%=cells/%.spice)
 
+HAND_CORNERS := $(foreach corner,$(CORNERS),$(corner)_27 $(corner)_m40 $(corner)_85)
+HAND_RUNS := $(HAND_CORNERS:%=build/hand_sizing/%.json)
+HAND_DECK := $(wildcard src/haytail/hand/*.py) src/haytail/hand/pair_op.sp.j2 sizing/hand.toml
+
 DESIGN := build/design.json
 TYPICAL := tt_27
 
@@ -43,6 +47,15 @@ size: tables
 
 $(DESIGN): $(TABLES) sizing/hand.toml sizing/tail_n.toml $(wildcard src/haytail/design/*.py) | venv
 	$(PY) -m haytail.design --out $@
+
+# the pair devices at the 15 corners, one ngspice run a corner, then the report's tables
+.PHONY: hand-sizing
+hand-sizing: venv
+	$(MAKE) --no-print-directory -j $(JOBS) $(HAND_RUNS)
+	$(PY) -m haytail.hand tables --runs build/hand_sizing --out build/hand_sizing/tables.md
+
+build/hand_sizing/%.json: $(HAND_DECK) | venv
+	$(PY) -m haytail.hand run $* --out $@
 
 netlists: size
 	$(PY) -m haytail.netlist --design $(DESIGN)

@@ -57,6 +57,7 @@ make test
 | --- | --- |
 | `make tables` | the gm/ID tables, one ngspice run a corner |
 | `make size` | `build/design.json` and `reports/predictions.md` from the tables |
+| `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
 | `make sim` | the tail and tailloop_n benches at tt_27 |
