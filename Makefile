@@ -24,7 +24,7 @@ HAND_DECK := $(wildcard src/haytail/hand/*.py) src/haytail/hand/pair_op.sp.j2 si
 DESIGN := build/design.json
 TYPICAL := tt_27
 
-.PHONY: all venv tables size netlists layout guard-rings sim prediction-test signoff test clean
+.PHONY: all venv tables size netlists layout guard-rings sim prediction-test signoff pair-report test clean
 
 all: tables size netlists layout guard-rings sim
 
@@ -66,10 +66,12 @@ layout: venv
 guard-rings: layout
 	$(PY) -m haytail.layout.guardring $(GDS)
 
-# every bench at the typical corner, on the schematics
-sim: netlists
+# every bench at the typical corner, on the schematics; the pair cells' symmetry bench only
+# means anything on their extracted netlists
+sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_n --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
 
 # predictions of the sizing record against ngspice, at the typical corner
 prediction-test: netlists
@@ -77,6 +79,10 @@ prediction-test: netlists
 
 signoff: netlists layout guard-rings
 	$(SIGNOFF) run signoff/haytail_ota.toml
+
+# the pair cells' drain capacitances and common-mode rows, from the last make signoff
+pair-report: venv
+	$(PY) -m haytail.symmetry --signoff build/signoff/haytail_ota --out reports/pair_symmetry.md
 
 test: netlists
 	$(PY) -m pytest -q

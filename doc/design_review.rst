@@ -7,8 +7,9 @@ readers who had no part in writing it. Concrete cases were worked through the
 plan by reading and hand calculation, backed by short ngspice operating points
 of single devices on the sky130A models, and no OTA was simulated. Rows R1 to
 R13 are the faults shown with a failing case, rows S1 to S3 come from a
-second reading of the plan argued by reasoning alone, and rows H1 and H2 were
-found by the single-device runs of the hand sizing of the input pairs. The plan was fixed for
+second reading of the plan argued by reasoning alone, rows H1 and H2 were
+found by the single-device runs of the hand sizing of the input pairs, H3
+while the N tail was built, and L1 by extracting the drawn pair cells. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -270,7 +271,9 @@ every row without easing any requirement or limit of the specification.
        0.647 V with gm up 3 %. The source capacitance of the N tail grows by
        about 65 fF.
      - Single-device operating points in the hand sizing report (runs named
-       there). The printed exit bands are not built yet, pending as
+       there). Rerun with one instance per finger (``make hand-sizing``), the
+       40/1 nfet exits at 0.671 V and the 80/1 nfet at 0.649 V at fs, −40 C.
+       The printed exit bands are not built yet, pending as
        ``haytail:exit_band``.
    * - H3. Devices drawn with the kit's nf do not hold their ratios
      - Found while the N tail was built. At sf, −40 C an nfet of W 20 um
@@ -291,12 +294,41 @@ every row without easing any requirement or limit of the specification.
      - The P switch's half-current point moves to about 0.68 V, set by its
        replica in ``ht_bias``. If the two handovers then overlap by less than
        30 mV, the N pair is widened again (160/1 exits at 0.626 V).
-     - Not built yet, pending as ``haytail:cells:ht_bias`` and
+     - Rerun with one instance per finger (``make hand-sizing``), the P pair
+       exits at 0.699 V at sf, −40 C, and 160/1 nfets at 0.628 V at fs,
+       −40 C. Not built yet, pending as ``haytail:cells:ht_bias`` and
        ``haytail:exit_band``.
+   * - L1. The pair cells' drains were not symmetric after extraction
+     - Found by extracting the drawn pair cells. Every channel ordered its
+       met2 tracks DP, DN, TAIL, so DN lay beside the tail and DP one track
+       away, and the DP strap alone sat beside the array. Extracted,
+       ``ht_pair_n`` had C(DN, TAIL) = 28.9 fF against C(DP, TAIL) = 14.1 fF
+       and ``ht_pair_p`` 64.0 fF against 33.9 fF. Alone, with an ideal tail
+       current and ideal drain loads (``benches/pair_cm.sp`` on those
+       extracted cells, ``signoff sim`` at tt_27), the cells turned common
+       mode into differential current at 83.6 dB (N, VCM 0.9 V) and 75.3 dB
+       (P, VCM 0.5 V) at 10 kHz, so either pair used up the whole 80 dB cmrr
+       row by itself.
+     - serious
+     - Budget: each pair cell alone takes at most a tenth of the 80 dB cmrr
+       row in amplitude, so it holds at least 100 dB from Gm to its common
+       mode to differential transconductance at 10 kHz, at every corner on
+       its extracted netlist. The channel tracks are ordered DP, TAIL, DN and
+       the gate tracks INP, SW, INN, which read the same from either end.
+       Both dummy columns carry four met3 straps (SW, INP, TAIL, DP on the
+       left and DN, TAIL, INN, SW on the right), so that DP and DN both take
+       the inner place beside the array.
+     - The project rows ``pair_n_cm`` and ``pair_p_cm`` on ``benches/pair_cm.sp``
+       hold at least 159.4 dB and 158.5 dB over the 15 corners in
+       ``signoff run``, and the ``drain_lengthened`` fault, which runs the DP
+       columns of the mirrored rows across the tail track, fails
+       ``pair_p_cm`` at 96.6 dB. The report "Symmetry of the input-pair
+       cells" gives the capacitances, every corner and a hand check.
 
 ``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
-``signoff run``. The N tail loop and the top mirror of the summing stage are
-netlisted and run on their schematics (S3, R7 and H3 above). No other part of
+``signoff run``, and each holds its own common-mode row (L1). The N tail loop
+and the top mirror of the summing stage are netlisted and run on their
+schematics (S3, R7 and H3 above). No other part of
 the OTA exists yet, and the tests and runs in the last column that name a
 pending key have not been run. Each of them stands in ``signoff/pending``
 under the key given.

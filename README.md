@@ -6,8 +6,8 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 
 | cell | state | contents |
 | --- | --- | --- |
-| `ht_pair_n` | drawn, clean in DRC, LVS and extraction | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
-| `ht_pair_p` | drawn, clean in DRC, LVS and extraction | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
+| `ht_pair_n` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
+| `ht_pair_p` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
 | `ht_tail_n` | sized and netlisted, not drawn | tail transistor Ms, current amplifier with a 1:4 partner and 100 fF MIM at the gate of Ms, cascoded 1:1 feedback copy and IB sink |
 | `ht_tail_p` | not built | the same in the other polarity |
 | `ht_fold` | top mirror netlisted, the rest not built | P-type top and N-type bottom mirrors of the summing stage, both diode branches fed from one floating IB |
@@ -18,7 +18,7 @@ Every item that is not built or not met stands in `signoff/pending` with its rea
 
 - The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows. The fold and mirror poles are sized against the highest UGB over VCM, which is where both pairs conduct.
 - One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT. The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
-- The P switch hands over near VCM 0.68 V, below the P pair's exit at sf, −40 C (0.695 V).
+- The P switch hands over near VCM 0.68 V, below the P pair's exit at sf, −40 C (0.699 V in the hand sizing's `make hand-sizing` run).
 
 Ports of each pair cell:
 
@@ -51,7 +51,7 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the N tail loop, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27 on the schematics. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the N tail loop, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
 
 | target | does |
 | --- | --- |
@@ -60,9 +60,10 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail and tailloop_n benches at tt_27 |
+| `make sim` | the tail and tailloop_n benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells |
 | `make prediction-test` | the N tail's predictions against ngspice at tt_27 |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
+| `make pair-report` | `reports/pair_symmetry.md` from the last `make signoff`, with its hand check |
 
 The build needs these tools on the machine:
 
@@ -85,6 +86,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 The primitives are drawn with gdstk to the kit's rules (`src/haytail/layout/primitives.py`), with every value held once under the kit's rule name in `src/haytail/layout/rules.py`. A transistor unit is two fingers sharing one source, drains outside, gates joined by a poly bar above the diffusion. The template and grid set (`src/haytail/layout/tech.yaml` and `tech.py`) builds laygo2 templates from the primitives, one placement grid for the units and two routing grids: met1 columns to met2 tracks, and met2 tracks to met3 straps.
 
 Each pair cell is a point-symmetric array of the four devices (pair halves A and B, switch halves C and D). The lower row of each row pair is upright and the upper one is mirrored, so both face one gate channel between them, and each row keeps its own source and drain channel on its outer side. One dummy unit ends every row, tied to the inner ring. The met3 straps over the dummy columns join each net's tracks and carry the port labels.
+
+At 10 kHz the pair cells must stay symmetric after extraction, because any capacitance that DP has and DN lacks to a net that moves with common mode (TAIL, INP, INN) turns common mode into differential current. Every channel orders its met2 tracks DP, TAIL, DN and the gate channel INP, SW, INN, so each order reads the same from either end with DP and DN exchanged. Each dummy column carries four straps, SW, INP, TAIL, DP on the left and DN, TAIL, INN, SW on the right, which mirror each other so that DP and DN both take the inner place beside the array. The project rows `pair_n_cm` and `pair_p_cm` hold each cell alone to at least 100 dB from Gm to its common mode to differential transconductance at every corner on its extracted netlist, which is a tenth of the cmrr row in amplitude. A patch that runs the DP columns of the mirrored rows across the tail track (`tests/faults/drain_lengthened.patch`) is a `[[fault]]` entry that must fail `pair_p_cm`.
 
 laygo2's own GDS writer is not used, because it drops instance orientation and puts pin labels on layer 0. The laygo2 database is written to GDS with gdstk by `src/haytail/layout/export.py`, and every written GDS is read back with klayout.db and compared with the grid placement (cell, position and orientation of every instance) before it is used. laygo2 imports matplotlib when it loads, which is why matplotlib is in `requirements.txt`.
 
@@ -119,6 +122,7 @@ The N tail loop is sized by `haytail.design` from the gm/ID tables. `sizing/tail
 | --- | --- |
 | `benches/tail.sp` (tail) | the N tail current at VCM 0.6, 0.9, 1.2 and 1.5 V, the lowest VCM where it stays within 5 %, Rof at 1 Hz, Itail/Iref, A from the operating point, and a start-up from zero gate voltage |
 | `benches/tailloop_n.sp` (tailloop_n) | the N tail's loop gain from two injections at the tail node: margin, crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
 The specification's tailloop bench covers both tail loops, so it waits for `ht_tail_p`; `reports/tail_n.md` gives the N loop at every corner.
 
@@ -128,6 +132,7 @@ The specification's tailloop bench covers both tail loops, so it waits for `ht_t
 | --- | --- |
 | `doc/design_review.rst` | the design review: each failing case found in the plan, its fix and the test or run that covers it |
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
+| `reports/pair_symmetry.md` | each pair cell's extracted drain capacitances, its common-mode row at every corner and a hand check |
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
 | `reports/predictions.md` | the N tail's predicted figures at every corner |
 | `reports/tail_n.md` | the N tail loop measured at every corner |
