@@ -18,8 +18,6 @@ CELLS = ("ht_pair_n", "ht_pair_p")
 NETS = {"ht_pair_n": ("TAIL", "INP", "INN", "SW", "VSS"),
         "ht_pair_p": ("TAIL", "INP", "INN", "SW", "VDD", "VSS")}
 ROWS = {"ht_pair_n": "pair_n_cm", "ht_pair_p": "pair_p_cm"}
-FIGURES = {"ht_pair_n": "cmrr_n_db", "ht_pair_p": "cmrr_p_db"}
-SUFFIX = {"n": "_n", "p": "_p"}
 
 # the hand point may differ from the bench by this much; a factor of 2 in the current is 6 dB
 HAND_TOLERANCE_DB = 1.0
@@ -120,8 +118,8 @@ def pair_point(table, cell, record, params, temp=27, vdd=1.8):
     """One pair half at the bench's bias, from the gm/ID tables."""
     entry = record[cell]
     spec = {"device": entry["device"], "l": entry["l"], "fingers": entry["fingers"]}
-    suffix = SUFFIX[cell[-1]]
-    vcm, vd, current = params["vcm" + suffix], params["vd" + suffix], params["itail"] / 2
+    side = cell[-1]
+    vcm, vd, current = params[f"vcm_{side}"], params[f"vd_{side}"], params["itail"] / 2
 
     # source node where the half's gate voltage and body effect meet
     nfet = entry["device"].startswith("nfet")

@@ -15,8 +15,8 @@ DEVICES = {
     "C": ("SW", "DP"),
     "D": ("SW", "DN"),
 }
-# Track orders that read the same from either end, so that DP and DN each lie beside TAIL
-# and each gate track is reached from one row without crossing the other input.
+# Track orders that read the same from either end with DP and DN, and INP and INN, exchanged,
+# so that both drains lie beside TAIL and both inputs beside SW.
 GATE_TRACKS = ["INP", "SW", "INN"]
 CHANNEL_TRACKS = ["DP", "TAIL", "DN"]
 
