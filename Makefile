@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src
 
 CORNERS := tt ss ff sf fs
 TABLES := $(CORNERS:%=build/tables/%.npz)
-SWEEP := src/haytail/gmid/sweep.py src/haytail/gmid/sweep.sp.j2 src/haytail/gmid/grid.toml
+SWEEP := src/haytail/spice.py src/haytail/gmid/sweep.py src/haytail/gmid/sweep.sp.j2 src/haytail/gmid/grid.toml
 JOBS ?= $(shell nproc)
 
 PAIRS := ht_pair_n ht_pair_p
@@ -19,7 +19,7 @@ NETLISTS := $(PAIRS:%=cells/%.spice)
 
 HAND_CORNERS := $(foreach corner,$(CORNERS),$(corner)_27 $(corner)_m40 $(corner)_85)
 HAND_RUNS := $(HAND_CORNERS:%=build/hand_sizing/%.json)
-HAND_DECK := $(wildcard src/haytail/hand/*.py) src/haytail/hand/pair_op.sp.j2 sizing/hand.toml
+HAND_DECK := src/haytail/spice.py $(wildcard src/haytail/hand/*.py) src/haytail/hand/pair_op.sp.j2 sizing/hand.toml
 
 DESIGN := build/design.json
 TYPICAL := tt_27

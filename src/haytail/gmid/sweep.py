@@ -1,14 +1,13 @@
 """gm/ID sweep: one ngspice run a corner, parsed into a numpy table."""
 
 import argparse
-import os
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import jinja2
 import numpy as np
+
+from haytail import spice
 
 HERE = Path(__file__).resolve().parent
 GRID_FILE = HERE / "grid.toml"
@@ -45,13 +44,7 @@ def load_grid(path=GRID_FILE):
 
 def library():
     """The kit's combined model library, which loads once a run."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SweepError(f"no combined model library at {path}")
-    return path
+    return spice.model_library(SweepError)
 
 
 def render(corner, grid, model_library):
@@ -74,20 +67,11 @@ def render(corner, grid, model_library):
 def run(corner, grid, workdir, ngspice="ngspice"):
     """Run the deck of one corner in its own folder and return that folder."""
     workdir = Path(workdir)
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    deck = workdir / f"sweep_{corner}.sp"
-    deck.write_text(render(corner, grid, library()))
-    if shutil.which(ngspice) is None:
-        raise SweepError(f"{ngspice} is not on PATH")
-    with open(workdir / "run.log", "w") as log:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = (workdir / "run.log").read_text(errors="replace")
+    deck = render(corner, grid, library())
+    code, text = spice.run_batch(deck, workdir, f"sweep_{corner}.sp", ngspice, SweepError)
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors or "sweep finished" not in text:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
+    if code != 0 or errors or "sweep finished" not in text:
+        detail = errors[0] if errors else f"exit code {code}"
         raise SweepError(f"{corner}: ngspice run failed ({detail}); see {workdir / 'run.log'}")
     return workdir
 

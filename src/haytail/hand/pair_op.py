@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 
+from haytail import spice
 from haytail.design import tail
 
 HERE = Path(__file__).resolve().parent
@@ -109,35 +109,13 @@ def ngspice_version(ngspice="ngspice"):
     return found.group(0)
 
 
-def check_kit():
-    """Stop before a run that cannot find the kit's models."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise HandError("PDK_ROOT is not set, so the kit's models cannot be found")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise HandError(f"no combined model library at {library}")
-
-
 def run(corner, workdir, devices, ngspice="ngspice"):
     """Run the deck of one corner in its own folder and return the log's text."""
-    check_kit()
-    if shutil.which(ngspice) is None:
-        raise HandError(f"{ngspice} is not on PATH")
-    workdir = Path(workdir)
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    deck = workdir / f"pair_op_{corner}.sp"
-    deck.write_text(render(corner, devices))
-
-    log = workdir / "run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise HandError(f"{corner}: ngspice exit code {result.returncode}; see {log}")
+    spice.model_library(HandError)
+    code, text = spice.run_batch(render(corner, devices), workdir, f"pair_op_{corner}.sp",
+                                 ngspice, HandError)
+    if code != 0:
+        raise HandError(f"{corner}: ngspice exit code {code}; see {Path(workdir) / 'run.log'}")
     return text
 
 
