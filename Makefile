@@ -45,7 +45,7 @@ build/tables/%.npz: $(SWEEP) | venv
 size: tables
 	$(MAKE) --no-print-directory $(DESIGN)
 
-$(DESIGN): $(TABLES) sizing/hand.toml sizing/tail_n.toml $(wildcard src/haytail/design/*.py) | venv
+$(DESIGN): $(TABLES) $(wildcard sizing/*.toml) $(wildcard src/haytail/design/*.py) | venv
 	$(PY) -m haytail.design --out $@
 
 # the pair devices at the 15 corners, one ngspice run a corner, then the report's tables
@@ -70,8 +70,13 @@ guard-rings: layout
 # means anything on their extracted netlists
 sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
-	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_n --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
+
+# each chosen mirror and IB sink against a 40-sample fixed-seed Monte Carlo of its own pair
+.PHONY: mismatch-check
+mismatch-check: size
+	$(PY) -m haytail.design.mismatch design --design $(DESIGN)
 
 # predictions of the sizing record against ngspice, at the typical corner
 prediction-test: netlists

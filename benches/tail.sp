@@ -1,61 +1,119 @@
-* N tail loop: tail current over VCM, Rof at DC, Itail/Iref, A and start-up
-* The N pair, ht_tail_n and the top mirror of ht_fold, with the loop closed.
-* Bias references are ideal here; ht_bias replaces them in the OTA.
+* Tail loops: each tail current against VCM, Rof at DC, Itail/Iref, A, headroom and start-up
+* Both pairs, both tail loops and the summing stage, each pair on its own input so that the
+* other pair can be held on or turned off. Bias references are ideal here; ht_bias replaces
+* them in the OTA.
 
-.param vcm=0.9 iref=0.4u ib=0.4u vcasp=0.55 vcasn=0.75 vsw=0
+.param vcmn=0.9 vcmp=0.5 vswn=0 vswp=1.8 iref=0.4u ib=0.4u vcasp=0.55 vcasn=0.75
 
-* supplies and bias
+* supplies and inputs
 Vdd vdd 0 {vdd}
-Vcm cm 0 dc {vcm} ac 1
-Vsw sw 0 {vsw}
+Vcmn cmn 0 dc {vcmn} ac 1
+Vcmp cmp 0 dc {vcmp} ac 0
+Vswn swn 0 {vswn}
+Vswp swp 0 {vswp}
 Vout out 0 {vdd/2}
 Vcasp vcasp 0 {vcasp}
 Vcasn vcasn 0 {vcasn}
-XNREF_0 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2
-XNREF_1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2
-Iib vdd nbias {ib}
-Iref iref 0 {iref}
 
-* the loop, tail current sensed in Vms
-Xpair cm cm dp dn tail sw 0 ht_pair_n
-Vms tail tailms 0
-Xtail tailms sense vcasp vcasn nbias iref vdd 0 ht_tail_n
-Xfold dp dn out sense vcasp vcasn nbias vdd 0 ht_fold
+* IB references, each the same device as the IB sinks that copy it
+XNREF_0 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+Iibn vdd nbias {ib}
+XPREF_0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+Iibp pbias 0 {ib}
 
-.ic v(xtail.g)=0
+* Iref drawn out of the N loop's IREF and pushed into the P loop's
+Irefn irefn 0 {iref}
+Irefp vdd irefp {iref}
+
+* both loops, each tail current sensed in a zero-volt source
+Xpn cmn cmn dpn dnn tailn swn 0 ht_pair_n
+Vmsn tailn tailmsn 0
+Xtn tailmsn sensen vcasp vcasn nbias irefn vdd 0 ht_tail_n
+Xpp cmp cmp dpp dnp tailp swp vdd 0 ht_pair_p
+Vmsp tailmsp tailp 0
+Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
+Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn nbias pbias vdd 0 ht_fold
+
+.ic v(xtn.g)=0 v(xtp.g)=1.8
 
 .control
 set num_threads=1
 
-* operating point at VCM 0.9 V
+* operating point, both loops closed
 op
-let itail = i(vms)
-let itail_ratio = i(vms)/@iref[dc]
-* A = gMs (ro1 || roM2): the four fingers of Ms against the partner and the pull-up at its gate
-let gm_ms = @m.xtail.xms_0.msky130_fd_pr__nfet_01v8[gm] + @m.xtail.xms_1.msky130_fd_pr__nfet_01v8[gm] + @m.xtail.xms_2.msky130_fd_pr__nfet_01v8[gm] + @m.xtail.xms_3.msky130_fd_pr__nfet_01v8[gm]
-let a = gm_ms/(@m.xtail.xmb_0.msky130_fd_pr__nfet_01v8[gds] + @m.xtail.xmk_0.msky130_fd_pr__pfet_01v8[gds])
-print itail itail_ratio a
+let itail_n = i(vmsn)
+let itail_p = i(vmsp)
+let itail_ratio_n = itail_n/@irefn[dc]
+let itail_ratio_p = itail_p/@irefp[dc]
+let headroom = v(sensen) - v(sensep)
 
-* Rof at 1 Hz, well below the loop's dominant pole
+* A = gMs (ro1 || roM2): the fingers of Ms against the partner and the k Iref device at its gate
+let gm_ms_n = @m.xtn.xms_0.msky130_fd_pr__nfet_01v8[gm] + @m.xtn.xms_1.msky130_fd_pr__nfet_01v8[gm] + @m.xtn.xms_2.msky130_fd_pr__nfet_01v8[gm] + @m.xtn.xms_3.msky130_fd_pr__nfet_01v8[gm]
+let a_n = gm_ms_n/(@m.xtn.xmb_0.msky130_fd_pr__nfet_01v8[gds] + @m.xtn.xmk_0.msky130_fd_pr__pfet_01v8[gds])
+let gm_ms_p = @m.xtp.xms_0.msky130_fd_pr__pfet_01v8[gm] + @m.xtp.xms_1.msky130_fd_pr__pfet_01v8[gm] + @m.xtp.xms_2.msky130_fd_pr__pfet_01v8[gm] + @m.xtp.xms_3.msky130_fd_pr__pfet_01v8[gm]
+let a_p = gm_ms_p/(@m.xtp.xmb_0.msky130_fd_pr__pfet_01v8[gds] + @m.xtp.xmk_0.msky130_fd_pr__nfet_01v8[gds])
+print itail_n itail_ratio_n a_n itail_p itail_ratio_p a_p headroom
+
+* relative tail change for 1 V of VCM, at 1 Hz, well below each loop's dominant pole
 ac lin 1 1 1
-let rof = mag(v(tailms)/i(vms))
-print rof
+let flat_n = mag(i(vmsn))/op1.itail_n
+print flat_n
+alter vcmn ac = 0
+alter vcmp ac = 1
+ac lin 1 1 1
+let flat_p = mag(i(vmsp))/op1.itail_p
+print flat_p
 
-* tail current over VCM; the compliance edge is where it falls 5 % below its 0.9 V value
-dc vcm 0.2 1.7 0.02
-meas dc itail_v060 find i(vms) at=0.6
-meas dc itail_v090 find i(vms) at=0.9
-meas dc itail_v120 find i(vms) at=1.2
-meas dc itail_v150 find i(vms) at=1.5
-let edge = 0.95*itail_v090
-meas dc vcm_low when i(vms)=$&edge rise=1
-print itail_v060 itail_v090 itail_v120 itail_v150 vcm_low
+* Rof: 1 V in series with the drain of Ms, against the pair's low source impedance
+alter vcmp ac = 0
+alter vmsn ac = 1
+ac lin 1 1 1
+let rof_n = mag(v(tailmsn)/i(vmsn))
+print rof_n
+alter vmsn ac = 0
+alter vmsp ac = 1
+ac lin 1 1 1
+let rof_p = mag(v(tailmsp)/i(vmsp))
+print rof_p
+alter vmsp ac = 0
 
-* start-up from zero gate voltage
+* N tail over VCM with the P pair off; the compliance edge is 5 % below its 0.9 V value
+alter irefp dc = 0
+dc vcmn 0.6 1.6 0.3
+meas dc itail_n_v060 find i(vmsn) at=0.6
+meas dc itail_n_v090 find i(vmsn) at=0.9
+meas dc itail_n_v120 find i(vmsn) at=1.2
+meas dc itail_n_v150 find i(vmsn) at=1.5
+print itail_n_v060 itail_n_v090 itail_n_v120 itail_n_v150
+let edge_n = 0.95*itail_n_v090
+set edge_n = "$&edge_n"
+dc vcmn 0.25 0.65 0.02
+meas dc vcm_low_n when i(vmsn)=$edge_n rise=1
+print vcm_low_n
+
+* P tail over VCM with the N pair off; its edge is 5 % below its 0.5 V value
+alter irefp dc = 0.4u
+alter irefn dc = 0
+dc vcmp 0.1 0.7 0.1
+meas dc itail_p_v010 find i(vmsp) at=0.1
+meas dc itail_p_v050 find i(vmsp) at=0.5
+meas dc itail_p_v060 find i(vmsp) at=0.6
+print itail_p_v010 itail_p_v050 itail_p_v060
+let edge_p = 0.95*itail_p_v050
+set edge_p = "$&edge_p"
+dc vcmp 0.74 1.22 0.02
+meas dc vcm_high_p when i(vmsp)=$edge_p fall=1
+print vcm_high_p
+
+* start-up of both loops from gate nodes held at the rail that turns Ms off
+alter irefn dc = 0.4u
 tran 0.1u 200u
-meas tran itail_start find i(vms) at=200u
-let settle = 0.9*itail_start
-meas tran t_start when i(vms)=$&settle rise=1
-print itail_start t_start
+meas tran itail_n_start find i(vmsn) at=200u
+meas tran itail_p_start find i(vmsp) at=200u
+let settle_n = 0.9*itail_n_start
+let settle_p = 0.9*itail_p_start
+meas tran t_start_n when i(vmsn)=$&settle_n rise=1
+meas tran t_start_p when i(vmsp)=$&settle_p rise=1
+print itail_n_start t_start_n itail_p_start t_start_p
 .endc
 .end

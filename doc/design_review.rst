@@ -9,7 +9,11 @@ of single devices on the sky130A models, and no OTA was simulated. Rows R1 to
 R13 are the faults shown with a failing case, rows S1 to S3 come from a
 second reading of the plan argued by reasoning alone, rows H1 and H2 were
 found by the single-device runs of the hand sizing of the input pairs, H3
-while the N tail was built, and L1 by extracting the drawn pair cells. The plan was fixed for
+while the N tail was built, and L1 by extracting the drawn pair cells. Rows
+T1 to T5 come from a third reading before the P loop, the handover and the
+summing stage, backed by single-device operating points and a 30-sample
+mismatch run. T1 to T3 are fixed here, and T4 and T5 are added with the handover
+and the bias cell. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -33,8 +37,10 @@ every row without easing any requirement or limit of the specification.
      - The fold has a mirror on each half, P-type on top for the N pair and
        N-type at the bottom for the P pair. Each loop senses the diode-side
        device of its own mirror.
-     - The tail bench prints each tail current over VCM with the other pair
-       off. Not built yet, pending as ``haytail:bench:tail``.
+     - The tail bench sweeps each tail over VCM with the other loop's Iref at
+       zero. The N tail stays within 0.1 % of its 0.9 V value up to 1.5 V at
+       every corner (N tail report), and the P tail within 0.12 % from 0.1
+       to 0.6 V (P tail report).
    * - R2. Both tail loops were positive feedback
      - In the N tail a rising Itail raised the top diode current, the 1:1 copy
        pushed more into the current amplifier and the gate of Ms went up. The
@@ -46,9 +52,12 @@ every row without easing any requirement or limit of the specification.
        inverting amplifier behind a diode input was not used, because the
        diode carries no current at the balance point and the gain vanishes
        there.
-     - The tailloop bench prints the loop phase at 1 Hz, where 0 deg marks a
-       positive loop. For the N loop (tailloop_n) it is 180 deg at every
-       corner. The specification's bench over both loops is pending as
+     - The tailloop bench prints each loop's phase at 1 Hz, where 0 deg marks
+       a positive loop. It is 180 deg for both loops at every corner on the
+       schematics, and the prediction test holds it within 10 deg of 180 at
+       tt, 27 C. The sizing and the netlist refuse a loop whose amplifier
+       pulls the gate of Ms the way that raises the tail (a P loop drawn with
+       the N loop's sense). The bench on the whole block is pending as
        ``haytail_ota:spec:tail_loop_pm``.
    * - R3. The tail loop crossed over above its own poles
      - At tt, 27 C with 100 fF on the gate of Ms and β = 1/2, the crossover
@@ -129,10 +138,12 @@ every row without easing any requirement or limit of the specification.
      - moderate
      - The copy and the IB sink are cascoded from the fold's cascode bias,
        and the tool models the error gain.
-     - The tail bench holds Itail/Iref within 5 % of 2 at every corner. For
-       the N tail it measures 1.990 to 1.991. The copy's cascode runs at the
-       sensed cascode's current density, so both drains sit at one voltage.
-       The P tail is pending as ``haytail:bench:tail_p``.
+     - The tail bench holds Itail/Iref within 5 % of 2 at every corner: 1.987
+       to 1.990 for the N tail and 2.012 to 2.059 for the P tail. The copy's
+       cascode runs at the sensed cascode's current density, so both drains
+       sit at one voltage (0.180 V against 0.178 V in the P loop at tt,
+       27 C). The P tail's remaining offset comes from its k Iref device,
+       whose drain sits about 0.28 V above its diode (P tail report).
    * - R8. The noise row is out of reach at this current
      - At VCM 0.9 V only the N pair conducts at the cold corners. Its white
        noise over 10 kHz is about 4.8 uVrms and reaches 6 to 9 uVrms with the
@@ -173,10 +184,10 @@ every row without easing any requirement or limit of the specification.
        is the loop's one inversion, and at zero current the gate is pulled up
        and the loop starts by itself.
      - The tailloop bench's phase at 1 Hz and a start-up transient from zero
-       current in the tail bench. For the N loop both are built: 180 deg at
-       1 Hz and a start-up within 1.4 us from a gate at 0 V, at every corner.
-       The P loop is pending as ``haytail_ota:spec:tail_loop_pm`` and
-       ``haytail:bench:tail_p``.
+       current in the tail bench, for both loops at every corner: 180 deg at
+       1 Hz, and a start-up within 1.4 us (N, gate from 0 V) and 2.3 us (P,
+       gate from VDD). On the whole block the loops are pending as
+       ``haytail_ota:spec:tail_loop_pm``.
    * - R11. A Miller capacitor leaves the crossover where R3 found it
      - Above its dominant pole a Miller loop has T = β gMs/(2π f Cc) whatever
        the second stage's gain. With β = 1/2, Cc = 100 fF and gMs of 14 to
@@ -187,8 +198,10 @@ every row without easing any requirement or limit of the specification.
        which puts the crossover at β k gMs/(2π C) with the 100 fF at the gate
        node. Extra MIM is added at that node where k alone cannot do it.
      - The tailloop bench at every corner and the predicted margin in the
-       prediction test. Not built yet, pending as
-       ``haytail_ota:spec:tail_loop_pm`` and ``haytail:prediction_test``.
+       prediction test. Both loops have k = 1/4 and one 100 fF unit, and
+       keep 58.6 to 62.1 deg (N) and 54.8 to 60.4 deg (P) on the schematics
+       (N and P tail reports). On the whole block they are pending as
+       ``haytail_ota:spec:tail_loop_pm``.
    * - R12. A crossover at a third of the lowest pole leaves about 30 deg
      - For the N loop at tt, 27 C a crossover at 1.33 MHz against the source
        node (4 MHz), the sensed node (6 MHz), the mirror gate (8 MHz) and the
@@ -199,9 +212,12 @@ every row without easing any requirement or limit of the specification.
      - The crossover is chosen so that the lags of every pole and zero in the
        loop add up to at most 40 deg, about a fifth of the lowest pole. The
        loop gain at 10 kHz stays at 50 or more.
-     - The predicted and measured tail-loop margin at every corner. Not
-       built yet, pending as ``haytail:design``,
-       ``haytail:prediction_test`` and ``haytail_ota:spec:tail_loop_pm``.
+     - The predicted and measured tail-loop margin at every corner. The
+       worst summed lag is 36.8 deg (N, fs, −40 C) and 39.7 deg (P, ss,
+       −40 C), and the predicted margin lies 3 to 6 deg below the measured
+       one for both loops. The loop gain at 10 kHz is at least 37.7 dB (N)
+       and 35.7 dB (P). On the whole block the row is pending as
+       ``haytail_ota:spec:tail_loop_pm``.
    * - R13. The P switch handed over at VCM 0.9 V at 27 C, where the mismatch
        row is measured
      - With 100 mV across the P-side Ms, a pfet_01v8 of 200/1 reaches its
@@ -259,9 +275,55 @@ every row without easing any requirement or limit of the specification.
      - Rof is predicted as Rf + (1 + β k A) ro, with the reason recorded
        beside the equation. The Rof fault counts as caught only if the
        unpatched prediction test passes.
-     - Built for the N tail. The prediction test holds DC Rof within 6 dB at
-       tt, 27 C (0.82 GOhm predicted, 0.87 GOhm measured), and the
-       ``rof_factor`` fault, which drops the factor, fails it.
+     - Built for both tails. The prediction test holds DC Rof within 6 dB at
+       tt, 27 C (0.82 against 0.83 GOhm for N, 4.47 against 4.74 GOhm for P),
+       and the ``rof_factor`` fault, which drops the factor, fails it.
+   * - T1. Mirror offset times the N pair's body effect fails the mismatch
+       row
+     - At tt, 27 C and VCM 0.9 V each fold mirror device was one 5/0.5
+       finger, about 8 to 9 % sigma at 0.8 uA. The worst of 40 samples puts
+       about 0.15 uA into OUT, 14 mV of offset at 10.75 uS, and the N pair's
+       gm rises about 7.5 % a volt with VCM by its body effect, which leaves
+       about 60 dB from the top mirror alone against the cmrr_mismatch row.
+     - serious
+     - Each mirror device and each loop's copy and IB sink is sized for a
+       sigma(dI/I) of at most 3 % for its pair, from the kit's mismatch model
+       (``haytail.design.mismatch``), and the loops were sized again for the
+       lower mirror pole. The top mirror is 10 fingers of 5/0.5 (2.95 %
+       predicted), the bottom mirror 4 of 5/1 (2.72 %).
+     - A 40-sample fixed-seed ngspice run of each chosen pair
+       (``make mismatch-check``) measures 2.71 % on top (2.96 % predicted),
+       2.76 % at the bottom (2.71 %), and 2.04 % and 2.43 % for the two IB
+       sinks (2.30 % and 2.69 %). The offset and mismatch CMRR predictions
+       are not built yet, pending as ``haytail:offset_cmrr`` and
+       ``haytail_ota:spec:cmrr_mismatch``.
+   * - T2. The floating IB has 62 to 95 mV of headroom at the cold corners
+     - At ss, −40 C the floating element between the top and bottom mirror
+       gates had 1.8 V − 1.098 V − 0.640 V = 62 mV with one 5/0.5 finger a
+       mirror device, where a floating nfet carries 13 % less current. Both
+       loops then settle about 12 % high.
+     - serious
+     - The mirror sizing holds VDD − VSG(top diode) − VGS(bottom diode) at
+       Itail/2 + IB to at least 150 mV at every corner. The floating nfet's
+       gate from a replica at equal current density comes with the complete
+       summing stage.
+     - The tail bench prints the headroom with both loops closed: 224 mV at
+       ss, −40 C (224 mV predicted, 1.8 − 0.992 − 0.584 V by hand) and at
+       least that at every other corner (P tail report). The floating IB and
+       IB_float/IB_copy are not built yet, pending as
+       ``haytail:cells:ht_fold``.
+   * - T3. Each tail moved by about 16 % sigma under mismatch
+     - The sensed device and its copy were single 5/0.5 fingers, about 8 %
+       sigma, and subtracting IB doubles the relative error, so a tail moved
+       about ±37 % in the worst of 40 samples, with gm and supply current.
+     - moderate
+     - The same mirror sizing as T1. The loop's amplifier diode and partner
+       and its k Iref pair were left as they were, and now contribute as
+       much as each copy.
+     - ``signoff sim`` of the tail bench with 40 samples at tt, 27 C: the N
+       tail moves 7.7 % sigma (0.663 to 0.913 uA) and the P tail 6.9 %
+       (0.692 to 0.936 uA), against 7.4 % and 7.2 % predicted (P tail
+       report).
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
@@ -284,8 +346,7 @@ every row without easing any requirement or limit of the specification.
      - Every cell draws one instance per 5 um finger, as the gm/ID tables
        are swept. The tail now holds Itail/Iref within 0.6 % of 2 at every
        corner.
-     - The tail bench at every corner (N tail report). The pending
-       ``haytail:bench:tail_p`` row covers the P tail.
+     - The tail bench at every corner (N and P tail reports).
    * - H2. The P pair exits below the planned P handover at sf, −40 C
      - Found in the same runs. At sf, −40 C the P pair exits at VCM 0.695 V,
        below the P switch's planned half-current point of 0.70 V, so the P
@@ -326,12 +387,12 @@ every row without easing any requirement or limit of the specification.
        cells" gives the capacitances, every corner and a hand check.
 
 ``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
-``signoff run``, and each holds its own common-mode row (L1). The N tail loop
-and the top mirror of the summing stage are netlisted and run on their
-schematics (S3, R7 and H3 above). No other part of
-the OTA exists yet, and the tests and runs in the last column that name a
-pending key have not been run. Each of them stands in ``signoff/pending``
-under the key given.
+``signoff run``, and each holds its own common-mode row (L1). Both tail loops
+and both mirrors' diode and output branches of the summing stage are sized,
+netlisted and run on their schematics (R1, R2, R7, S3, H3 and T1 to T3 above).
+No other part of the OTA exists yet, and the tests and runs in the last column
+that name a pending key have not been run. Each of them stands in
+``signoff/pending`` under the key given.
 
 Changes to the architecture
 ---------------------------

@@ -5,18 +5,31 @@ import pytest
 from haytail.design import check
 from haytail.design.check import CheckError
 
-LINE = "tail tt_27: itail=8.0666e-07, itail_ratio=2.0166, a=987.12, rof=8.6243e+08"
+LINE = "tail tt_27: itail_n=8.0666e-07, itail_ratio_n=2.0166, a_n=987.12, rof_n=8.6243e+08"
 
-PREDICTED = {"itail": 8e-07, "itail_ratio": 2.0, "a": 976.57, "rof": 8.2402e8, "t0": 122.07,
-             "pm": 64.15}
+# The tail bench's predictions carry a phase margin far from the tailloop bench's, so a
+# margin taken from the wrong table misses.
+PREDICTED = {
+    "n": {"itail": 8e-07, "itail_ratio": 2.0, "a": 976.57, "rof": 8.2402e8, "flatness": 1.2485e-3,
+          "t0": 122.07, "pm": 20.0},
+    "p": {"itail": 8e-07, "itail_ratio": 2.0, "a": 1085.4, "rof": 3.8206e9, "flatness": 2.658e-4,
+          "t0": 135.67, "pm": 20.0},
+}
+LOOP_PREDICTED = {"n": {"pm": 55.39}, "p": {"pm": 53.69}}
 MEASURED = {
-    "tail": {"itail": 8.0666e-07, "itail_ratio": 2.0166, "a": 987.12, "rof": 8.6243e8},
-    "tailloop_n": {"pm": 61.3, "crossover": 1.3e6},
+    "tail": {"itail_n": 8.0666e-07, "itail_ratio_n": 2.0166, "a_n": 987.12, "rof_n": 8.6243e8,
+             "flat_n": 1.30e-3, "itail_p": 8.05e-07, "itail_ratio_p": 2.0125, "a_p": 1070.0,
+             "rof_p": 3.9e9, "flat_p": 2.8e-4},
+    "tailloop": {"pm_n": 61.3, "phase_1hz_n": 179.8, "pm_p": 57.0, "phase_1hz_p": 179.7,
+                 "crossover_n": 1.3e6},
 }
 
 
-def design_with(predictions, corner="tt_27"):
-    return {"ht_tail_n": {"amp_fingers": 4, "mim_units": 1, "predictions": {corner: predictions}}}
+def design_with(predictions=PREDICTED, loop_predictions=LOOP_PREDICTED, corner="tt_27"):
+    return {f"ht_tail_{loop}": {"amp_fingers": 4, "mim_units": 1,
+                                "predictions": {corner: predictions[loop]},
+                                "loop_predictions": {corner: loop_predictions[loop]}}
+            for loop in ("n", "p")}
 
 
 def fake_simulator(figures, calls=None):
@@ -27,34 +40,61 @@ def fake_simulator(figures, calls=None):
     return simulate
 
 
+def measured_with(bench, name, value):
+    return dict(MEASURED, **{bench: dict(MEASURED[bench], **{name: value})})
+
+
 # summary parsing
 
 def test_parse_summary():
     text = "\n".join([
         "signoff: tail at tt_27",
-        "tail ss_27: itail=7.9e-07, itail_ratio=1.98, a=990.0, rof=8.1e+08",
+        "tail ss_27: itail_n=7.9e-07, itail_ratio_n=1.98, a_n=990.0, rof_n=8.1e+08",
         LINE,
-        "tailloop_n tt_27: pm=61.3",
+        "tailloop tt_27: pm_n=61.3",
     ])
     figures = check.parse_summary(text, "tail", "tt_27")
     print(f"parsed {figures}")
-    assert figures == {"itail": 8.0666e-07, "itail_ratio": 2.0166, "a": 987.12, "rof": 8.6243e8}
+    assert figures == {"itail_n": 8.0666e-07, "itail_ratio_n": 2.0166, "a_n": 987.12,
+                       "rof_n": 8.6243e8}
+
+
+def test_parse_summary_range():
+    text = "tailloop tt_27: pm_n=60.386..67.281, phase_1hz_n=179.8"
+    figures = check.parse_summary(text, "tailloop", "tt_27")
+    print(f"parsed {figures}")
+    assert figures == {"pm_n": (60.386, 67.281), "phase_1hz_n": 179.8}
+
+
+@pytest.mark.parametrize("value, message", [("1..2..3", "pm_n is not a number"),
+                                            ("abc", "pm_n is not a number"),
+                                            ("60.386..", "pm_n is not a number")])
+def test_parse_summary_garbled_range(value, message):
+    with pytest.raises(CheckError, match=message) as error:
+        check.parse_summary(f"tailloop tt_27: pm_n={value}", "tailloop", "tt_27")
+    print(f"pm_n={value} refused: {error.value}")
+
+
+def test_parse_summary_three_dots():
+    with pytest.raises(CheckError) as error:
+        check.parse_summary("tailloop tt_27: pm_n=1...2", "tailloop", "tt_27")
+    print(f"pm_n=1...2 refused: {error.value}")
 
 
 def test_parse_summary_garbled_value():
-    with pytest.raises(CheckError, match="a is not a number"):
-        check.parse_summary(LINE.replace("a=987.12", "a=abc"), "tail", "tt_27")
+    with pytest.raises(CheckError, match="a_n is not a number"):
+        check.parse_summary(LINE.replace("a_n=987.12", "a_n=abc"), "tail", "tt_27")
     print("garbled value refused")
 
 
 def test_parse_summary_field_without_equals():
     with pytest.raises(CheckError, match="cannot read"):
-        check.parse_summary(LINE.replace("a=987.12", "a 987.12"), "tail", "tt_27")
+        check.parse_summary(LINE.replace("a_n=987.12", "a_n 987.12"), "tail", "tt_27")
     print("field without '=' refused")
 
 
 def test_parse_summary_no_line():
-    text = "tail ss_27: itail=7.9e-07, a=990.0\ntailloop_n tt_27: pm=61.3\n"
+    text = "tail ss_27: itail_n=7.9e-07, a_n=990.0\ntailloop tt_27: pm_n=61.3\n"
     with pytest.raises(CheckError, match="no figures"):
         check.parse_summary(text, "tail", "tt_27")
     with pytest.raises(CheckError, match="no figures"):
@@ -116,35 +156,105 @@ def test_compare_unknown_kind():
 
 def test_run_within_tolerance():
     calls = []
-    results = check.run(design_with(PREDICTED), "tt_27", fake_simulator(MEASURED, calls))
+    results = check.run(design_with(), "tt_27", fake_simulator(MEASURED, calls))
     for result in results:
-        print(f"{result.figure}: error {result.error:+.3g} {result.unit}")
-    assert [result.figure for result in results] == [figure for figure, *_ in check.CHECKS]
+        print(f"{result.figure}: predicted {result.predicted:.4g}, error {result.error:+.3g} "
+              f"{result.unit}")
+    assert [result.figure for result in results] == (
+        [f"{figure}_n" for figure, *_ in check.CHECKS] + [f"{figure}_p" for figure, *_ in check.CHECKS])
     assert all(result.passed for result in results)
 
+    # check each loop's own predictions, from the table of each bench
+    found = {result.figure: result.predicted for result in results}
+    assert found["rof_p"] == PREDICTED["p"]["rof"]
+    assert found["flat_n"] == PREDICTED["n"]["flatness"]
+    assert found["pm_p"] == LOOP_PREDICTED["p"]["pm"]
+    assert found["phase_1hz_n"] == 180.0
+
     # check each bench ran once
-    assert sorted(calls) == [("tail", "tt_27"), ("tailloop_n", "tt_27")]
+    assert sorted(calls) == [("tail", "tt_27"), ("tailloop", "tt_27")]
 
 
 def test_run_rof_without_loop_factor():
-    # drop the (1 + beta k A) factor, about 1 + 122 at tt_27
-    predictions = dict(PREDICTED, rof=PREDICTED["rof"] / (1 + PREDICTED["t0"]))
-    results = check.run(design_with(predictions), "tt_27", fake_simulator(MEASURED))
+    # drop the (1 + beta k A) factor, about 1 + 122 at tt_27, from the N loop alone
+    n = dict(PREDICTED["n"], rof=PREDICTED["n"]["rof"] / (1 + PREDICTED["n"]["t0"]))
+    results = check.run(design_with(dict(PREDICTED, n=n)), "tt_27", fake_simulator(MEASURED))
     failed = [result.figure for result in results if not result.passed]
-    rof = next(result for result in results if result.figure == "rof")
+    rof = next(result for result in results if result.figure == "rof_n")
     print(f"failed: {', '.join(failed)}; Rof error {rof.error:+.1f} dB")
-    assert failed == ["rof"]
+    assert failed == ["rof_n"]
     assert rof.error < -40
 
 
+# Each comparison kind once, with the measurement just past and just inside its tolerance.
+@pytest.mark.parametrize("bench, name, outside, inside", [
+    ("tail", "rof_p", PREDICTED["p"]["rof"] * 10 ** (-6.05 / 20),
+     PREDICTED["p"]["rof"] * 10 ** (-5.95 / 20)),
+    ("tail", "itail_ratio_n", 2.0 * 1.0505, 2.0 * 1.0495),
+    ("tailloop", "pm_p", LOOP_PREDICTED["p"]["pm"] + 10.05, LOOP_PREDICTED["p"]["pm"] + 9.95),
+    ("tailloop", "phase_1hz_n", 180.0 - 10.05, 180.0 - 9.95),
+])
+def test_run_tolerance_edges(bench, name, outside, inside):
+    for value, passes in ((outside, False), (inside, True)):
+        results = check.run(design_with(), "tt_27",
+                            fake_simulator(measured_with(bench, name, value)))
+        result = next(result for result in results if result.figure == name)
+        print(f"{name} measured {value:.6g}: error {result.error:+.4g} {result.unit}, "
+              f"{'passed' if result.passed else 'missed'}")
+        assert result.passed is passes
+        assert all(other.passed for other in results if other.figure != name)
+
+
 def test_run_missing_corner():
-    with pytest.raises(CheckError, match="no predictions at tt_27"):
-        check.run(design_with(PREDICTED, corner="ss_27"), "tt_27", fake_simulator(MEASURED))
+    with pytest.raises(CheckError, match="no predictions of ht_tail_n at tt_27"):
+        check.run(design_with(corner="ss_27"), "tt_27", fake_simulator(MEASURED))
     print("missing corner refused")
 
 
 def test_run_missing_figure():
-    measured = dict(MEASURED, tailloop_n={"crossover": 1.3e6})
-    with pytest.raises(CheckError, match="printed no pm"):
-        check.run(design_with(PREDICTED), "tt_27", fake_simulator(measured))
+    measured = dict(MEASURED, tailloop={key: value for key, value in MEASURED["tailloop"].items()
+                                        if key != "pm_p"})
+    with pytest.raises(CheckError, match="printed no pm_p"):
+        check.run(design_with(), "tt_27", fake_simulator(measured))
     print("bench without its figure refused")
+
+
+def test_run_figure_printed_twice():
+    measured = measured_with("tailloop", "pm_n", (60.386, 67.281))
+    with pytest.raises(CheckError, match="printed pm_n more than once") as error:
+        check.run(design_with(), "tt_27", fake_simulator(measured))
+    print(f"range refused: {error.value}")
+
+
+# signoff sim's exit code for a row about the whole block
+
+UNMEASURED = ("row tail_loop_pm, not measured: the row is about haytail_ota, and bench tailloop "
+              "holds only ht_pair_n, ht_tail_n, ht_pair_p, ht_tail_p, ht_fold")
+
+
+def test_summary_with_row_inputs():
+    text = "tailloop tt_27 vcm=0.9: pm=60.386..67.281, pm_n=60.386, pm_p=67.281\n" + UNMEASURED
+    figures = check.parse_summary(text, "tailloop", "tt_27")
+    print(f"parsed {figures}")
+    assert figures["pm_n"] == 60.386 and figures["pm_p"] == 67.281
+
+
+def test_pending_row_excuses_only_itself():
+    pending = {"haytail_ota:spec:tail_loop_pm", "haytail:design"}
+    text = "tailloop tt_27 vcm=0.9: pm_n=60.4\n" + UNMEASURED
+    assert check.only_pending_rows(text, pending)
+
+    # check a row that is not pending, another failure, or no row at all is not excused
+    assert not check.only_pending_rows(text, {"haytail:design"})
+    assert not check.only_pending_rows(text + "\nrow cmrr, failed at tt_27", pending)
+    assert not check.only_pending_rows("tailloop tt_27: ngspice: Error: no such vector", pending)
+    print("only a pending row of the block excuses a non-zero exit")
+
+
+def test_pending_file_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\nhaytail_ota:spec:tail_loop_pm   reason\nhaytail:design  reason\n")
+    assert check.read_pending(path) == {"haytail_ota:spec:tail_loop_pm", "haytail:design"}
+    with pytest.raises(CheckError, match="is missing"):
+        check.read_pending(tmp_path / "none")
+    print("pending keys read, a missing file refused")

@@ -1,7 +1,9 @@
 """Tail loop design equations and sizing tests."""
 
+import copy
 import inspect
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +11,22 @@ import pytest
 
 from haytail import gmid
 from haytail.design import equations as eq
-from haytail.design import tail
+from haytail.design import fold, tail
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL_TABLE = ROOT / "build" / "tables" / "tt.npz"
+
+# the fold's choice of mirrors and sinks that the loops are assembled with
+FOLD_CHOICE = {
+    "top": {"device": "pfet_01v8", "l": 0.5, "fingers": 10},
+    "bottom": {"device": "nfet_01v8", "l": 1.0, "fingers": 4},
+    "nsink": {"device": "nfet_01v8", "l": 4.0, "fingers": 1},
+    "psink": {"device": "pfet_01v8", "l": 4.0, "fingers": 1},
+}
+
+
+def assembled(polarity):
+    return tail.assemble(tail.load_config(polarity), fold.load_config(), FOLD_CHOICE)
 
 
 def db(ratio):
@@ -225,25 +239,209 @@ def typical_table():
 
 
 @pytest.mark.parametrize("amp_fingers", tail.load_config()["search"]["amp_fingers"])
-def test_predict_typical(typical_table, record, amp_fingers):
-    config = tail.load_config()
-    entry = record[config["pair"]["record"]]
-    pair = {"device": entry["device"], "l": entry["l"], "fingers": entry["fingers"]}
-    prediction = tail.predict(typical_table, 27, config, pair, amp_fingers, mim_units=1)
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_predict_typical(typical_table, record, polarity, amp_fingers):
+    loop = assembled(polarity)
+    pair = tail.pair_spec(record, loop["pair"]["record"])
+    prediction = tail.predict(typical_table, 27, loop, pair, amp_fingers, mim_units=1)
     lowest = min(prediction["poles"].values())
-    print(f"tt_27, k = 1/{amp_fingers}: A {prediction['a']:.4g}, T {prediction['t0']:.4g}, "
-          f"Rof {prediction['rof']:.4g} Ohm, dominant {prediction['dominant']:.4g} Hz, "
-          f"crossover {prediction['crossover']:.4g} Hz, lowest other pole {lowest:.4g} Hz")
+    print(f"{polarity.upper()} loop at tt_27, k = 1/{amp_fingers}: A {prediction['a']:.4g}, "
+          f"T {prediction['t0']:.4g}, Rof {prediction['rof']:.4g} Ohm, "
+          f"dominant {prediction['dominant']:.4g} Hz, crossover {prediction['crossover']:.4g} Hz, "
+          f"lowest other pole {lowest:.4g} Hz")
 
     # tail current and loop gain
-    assert prediction["itail_ratio"] == 2
+    assert prediction["itail_ratio"] == pytest.approx(2, rel=1e-12, abs=0)
     assert prediction["k"] == pytest.approx(1 / amp_fingers, rel=1e-12, abs=0)
-    loop = 0.5 * prediction["a"] / amp_fingers
-    assert prediction["t0"] == pytest.approx(loop, rel=1e-12, abs=0)
-    assert prediction["rof"] == pytest.approx((1 + loop) * prediction["ro"], rel=1e-12, abs=0)
+    loop_gain = 0.5 * prediction["a"] / amp_fingers
+    assert prediction["t0"] == pytest.approx(loop_gain, rel=1e-12, abs=0)
+    assert prediction["rof"] == pytest.approx((1 + loop_gain) * prediction["ro"], rel=1e-12, abs=0)
+    assert prediction["sign"] == -1
 
     # crossover between the dominant pole and the next
     assert prediction["dominant"] < prediction["crossover"] < lowest
+
+
+# Gates as distances from the rail of Ms: the N pair at 0.9 V and the P pair at 0.5 V,
+# with each switch off on the tail bench.
+@pytest.mark.parametrize("polarity, gate", [("n", 0.9), ("p", 1.8 - 0.5)])
+def test_tail_node_and_flatness_typical(typical_table, record, polarity, gate):
+    loop = assembled(polarity)
+    pair = tail.pair_spec(record, loop["pair"]["record"])
+    prediction = tail.predict(typical_table, 27, loop, pair, 4, mim_units=1)
+
+    # compare the tail node with tail_node() at the pair's drain
+    node, half = tail.tail_node(typical_table, pair, 27, 0.4e-6, gate, prediction["v_dp"])
+    print(f"{polarity.upper()} loop at tt_27: tail node {prediction['v_tail']:.4f} V from the rail "
+          f"of Ms, tail_node() {node:.4f} V")
+    assert prediction["v_tail"] == pytest.approx(node, abs=1e-12)
+
+    # work out flatness as gm / (gm + gmb + gds) of a half over Rof Itail
+    follower = half.gm / (half.gm + half.gmb + half.gds)
+    flatness = follower / (prediction["rof"] * 0.8e-6)
+    print(f"follower gain {follower:.4f}, flatness {prediction['flatness']:.4g} 1/V, "
+          f"by hand {flatness:.4g} 1/V")
+    assert tail.follower_gain(half) == pytest.approx(follower, rel=1e-12)
+    assert prediction["flatness"] == pytest.approx(flatness, rel=1e-9)
+
+
+# On the tailloop bench both switch gates sit at 0.5 V and VCM at 0.9 V. From the rail of
+# Ms the N pair's gate is 0.9 V against its switch's 0.5 V, and the P switch's gate is
+# 1.3 V against its pair's 0.9 V.
+@pytest.mark.parametrize("polarity, on, off", [("n", 0.9, 0.5), ("p", 1.8 - 0.5, 1.8 - 0.9)])
+def test_loop_point_conducting_halves(typical_table, record, polarity, on, off):
+    loop = assembled(polarity)
+    pair = tail.pair_spec(record, loop["pair"]["record"])
+    prediction = tail.predict(typical_table, 27, loop, pair, 4, mim_units=1, point="loop")
+    v_tail = prediction["v_tail"]
+
+    # look up one half at 0.4 uA, at the node and drain the prediction gives
+    half = typical_table.lookup(pair["device"], 27, pair["l"], vds=prediction["v_dp"] - v_tail,
+                                vsb=v_tail, id_w=0.4e-6 / (pair["fingers"] * typical_table.width))
+    print(f"{polarity.upper()} loop on the tailloop bench: tail node {v_tail:.4f} V from the rail "
+          f"of Ms; {on:g} V less a half's {half.vgs:.4f} V gives {on - half.vgs:.4f} V")
+    assert v_tail == pytest.approx(on - half.vgs, abs=1e-6)
+    assert abs(v_tail - (off - half.vgs)) > 0.3
+
+
+# loop polarity
+
+def with_types(loop, amp, pullup):
+    devices = dict(loop["devices"], amp=dict(loop["devices"]["amp"], device=amp),
+                   pullup=dict(loop["devices"]["pullup"], device=pullup))
+    return dict(loop, devices=devices)
+
+
+def test_rail_sign():
+    assert tail.rail_sign("nfet_01v8") == 1
+    assert tail.rail_sign("pfet_01v8") == -1
+    with pytest.raises(tail.SizingError, match="nokit_nfet") as error:
+        tail.rail_sign("nokit_nfet")
+    print(f"unknown device refused: {error.value}")
+
+
+def test_assembled_loops_are_negative():
+    for polarity in ("n", "p"):
+        sign = tail.loop_sign(assembled(polarity)["devices"])
+        print(f"{polarity.upper()} loop as assembled: loop sign {sign:+d}")
+        assert sign == -1
+
+
+def test_loops_in_the_other_sense_are_positive():
+    # swap the amplifier and k Iref types of each loop for the other loop's
+    for polarity, amp, pullup in (("p", "nfet_01v8", "pfet_01v8"), ("n", "pfet_01v8", "nfet_01v8")):
+        sign = tail.loop_sign(with_types(assembled(polarity), amp, pullup)["devices"])
+        print(f"{polarity.upper()} loop with a {amp} amplifier: loop sign {sign:+d}")
+        assert sign == 1
+
+
+def test_size_refuses_positive_loop(record):
+    loop = with_types(assembled("p"), "nfet_01v8", "pfet_01v8")
+    with pytest.raises(tail.SizingError, match="positive feedback") as error:
+        tail.size(loop, record, {})
+    print(f"positive P loop refused: {error.value}")
+
+
+# loop assembly
+
+def distinct_fold():
+    """The fold's sizing file with every cascode told apart by its finger count."""
+    config = copy.deepcopy(fold.load_config())
+    for fingers, side in enumerate(("top_cascode", "bottom_cascode", "nsink_cascode",
+                                    "psink_cascode"), start=1):
+        config["devices"][side]["fingers"] = fingers
+    return config
+
+
+@pytest.mark.parametrize("polarity, fold_gate, sink_gate, mirror, cascode, sink", [
+    ("n", "vcasp", "vcasn", "top", "top_cascode", "nsink"),
+    ("p", "vcasn", "vcasp", "bottom", "bottom_cascode", "psink"),
+])
+def test_assemble(polarity, fold_gate, sink_gate, mirror, cascode, sink):
+    config = distinct_fold()
+    shared = config["bias"]
+    assert shared["vcasp"] != shared["vcasn"]
+    loop = tail.assemble(tail.load_config(polarity), config, FOLD_CHOICE)
+    b = loop["bias"]
+    d = loop["devices"]
+    print(f"{polarity.upper()} loop: fold cascode gate {b['vcas_fold']} V, sink cascode gate "
+          f"{b['vcas_sink']} V; mirror {d['mirror']}, cascode {d['cascode']}, sink {d['sink']}, "
+          f"sink cascode {d['sink_cascode']}")
+
+    # check the shared bias, with the cascode gates of this loop's side
+    assert (b["vdd"], b["ib"]) == (shared["vdd"], shared["ib"])
+    assert b["vcas_fold"] == shared[fold_gate]
+    assert b["vcas_sink"] == shared[sink_gate]
+
+    # check the sensed devices come from this loop's side of the fold
+    assert d["mirror"] == FOLD_CHOICE[mirror]
+    assert d["cascode"] == config["devices"][cascode]
+    assert d["sink"] == FOLD_CHOICE[sink]
+    assert d["sink_cascode"] == config["devices"][f"{sink}_cascode"]
+    assert d["ms"] == tail.load_config(polarity)["devices"]["ms"]
+
+
+def test_assemble_refuses_wrong_iref():
+    config = tail.load_config("n")
+    config["bias"] = dict(config["bias"], iref=0.5e-6)
+    with pytest.raises(tail.SizingError, match="half current") as error:
+        tail.assemble(config, fold.load_config(), FOLD_CHOICE)
+    print(f"Iref of 0.5 uA refused: {error.value}")
+
+
+def test_assemble_refuses_device_without_length():
+    # drop L from the fold's top mirror in the N loop, then from the P loop's k Iref device
+    choice = dict(FOLD_CHOICE, top={"device": "pfet_01v8", "fingers": 10})
+    with pytest.raises(tail.SizingError, match="device mirror has no l") as error:
+        tail.assemble(tail.load_config("n"), fold.load_config(), choice)
+    print(f"mirror without L refused: {error.value}")
+
+    config = tail.load_config("p")
+    config["devices"] = dict(config["devices"], pullup={"device": "nfet_01v8"})
+    with pytest.raises(tail.SizingError, match="device pullup has no l") as error:
+        tail.assemble(config, fold.load_config(), FOLD_CHOICE)
+    print(f"k Iref device without L refused: {error.value}")
+
+
+# loop sizing files
+
+def test_missing_loop_file(tmp_path):
+    path = tmp_path / "tail_n.toml"
+    with pytest.raises(tail.SizingError, match=re.escape(str(path)) + " is missing") as error:
+        tail.load_config("n", path)
+    print(f"missing file refused: {error.value}")
+
+
+def test_garbled_loop_file(tmp_path):
+    path = tmp_path / "tail_n.toml"
+    path.write_bytes(b'polarity = "n"\n[bias\nvdd = 1.8\n')
+    with pytest.raises(tail.SizingError, match=re.escape(str(path)) + " cannot be read") as error:
+        tail.load_config("n", path)
+    print(f"broken table header refused: {error.value}")
+
+
+def test_binary_loop_file(tmp_path):
+    path = tmp_path / "tail_n.toml"
+    path.write_bytes(np.random.default_rng(130).bytes(64))
+    with pytest.raises(tail.SizingError, match=re.escape(str(path))) as error:
+        tail.load_config("n", path)
+    print(f"binary file refused: {error.value}")
+
+
+def test_loop_file_without_search(tmp_path):
+    path = tmp_path / "tail_p.toml"
+    text = (ROOT / "sizing" / "tail_p.toml").read_text()
+    path.write_text(text[:text.index("[search]")])
+    with pytest.raises(tail.SizingError, match=re.escape(str(path)) + " has no search") as error:
+        tail.load_config("p", path)
+    print(f"file without [search] refused: {error.value}")
+
+
+def test_loop_file_of_the_other_polarity():
+    path = ROOT / "sizing" / "tail_n.toml"
+    with pytest.raises(tail.SizingError, match=re.escape(str(path)) + " sizes the 'n' loop") as error:
+        tail.load_config("p", path)
+    print(f"N file read as the P loop refused: {error.value}")
 
 
 def test_crossover_margin_goes_negative_past_180_degrees():

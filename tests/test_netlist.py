@@ -1,13 +1,21 @@
 """Cell netlists from the templates."""
 
+import json
 import re
 
 import pytest
 
 from haytail import netlist
+from haytail.design import tail
 from haytail.netlist import ROOT
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) W=(\S+) L=(\S+)$")
+MIM = re.compile(r"^XCG(\d+) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)$")
+DESIGN = ROOT / "build" / "design.json"
+TEMPLATES = ROOT / "cells" / "templates"
+
+# tail cell devices whose source is an internal node rather than a rail
+CASCODES = ("MFC", "MIBC")
 
 
 def _devices(text):
@@ -53,3 +61,91 @@ def test_unknown_device_fails(record):
 def test_missing_record_entry_fails(record):
     with pytest.raises(KeyError):
         netlist.render_pair("ht_pair_x", record, ROOT / "cells" / "templates")
+
+
+# tail and fold cells
+
+@pytest.fixture(scope="module")
+def design():
+    if not DESIGN.is_file():
+        pytest.fail(f"no sizing record at {DESIGN}; `make size` writes it")
+    return json.loads(DESIGN.read_text())
+
+
+def _tail_lines(text):
+    """Device rows and MIM rows of a tail cell; every X line must be one or the other."""
+    devices, mims = [], []
+    for line in text.splitlines():
+        if line.startswith("XCG"):
+            match = MIM.match(line)
+            assert match, f"unparsed MIM line: {line}"
+            mims.append(match.groups())
+        elif line.startswith("X"):
+            match = DEVICE.match(line)
+            assert match, f"unparsed device line: {line}"
+            devices.append(match.groups())
+    return devices, mims
+
+
+def test_rails_and_pins():
+    nfet = {"device": "nfet_01v8", "l": 1.0}
+    pfet = {"device": "pfet_01v8", "l": 1.0}
+    found = [(netlist.rail(spec), netlist.cascode_pin(spec), netlist.bias_pin(spec))
+             for spec in (nfet, pfet)]
+    print(f"nfet {found[0]}, pfet {found[1]}")
+    assert found == [("VSS", "VCASN", "NBIAS"), ("VDD", "VCASP", "PBIAS")]
+    with pytest.raises(tail.SizingError, match="nokit_nfet"):
+        netlist.rail({"device": "nokit_nfet", "l": 1.0})
+
+
+@pytest.mark.parametrize("cell", ["ht_tail_n", "ht_tail_p", "ht_fold"])
+def test_committed_tail_and_fold_are_rendered(cell, design):
+    if cell == "ht_fold":
+        text = netlist.render_fold(design, TEMPLATES)
+    else:
+        text = netlist.render_tail(cell[-1], design, TEMPLATES)
+    print(f"{cell}: {len(text.splitlines())} lines rendered from {DESIGN}")
+    assert (ROOT / "cells" / f"{cell}.spice").read_text() == text
+
+
+@pytest.mark.parametrize("polarity, ms_rail", [("n", "VSS"), ("p", "VDD")])
+def test_tail_devices_sit_on_their_rails(polarity, ms_rail, design):
+    cell = f"ht_tail_{polarity}"
+    entry = design[cell]
+    devices, mims = _tail_lines((ROOT / "cells" / f"{cell}.spice").read_text())
+
+    # check each body, and each source but the cascodes', on the rail of its type
+    rails = {"nfet_01v8": "VSS", "pfet_01v8": "VDD"}
+    for name, drain, gate, source, body, model, width, length in devices:
+        assert body == rails[model], f"{cell} {name}: body on {body}"
+        if name.rsplit("_", 1)[0] not in CASCODES:
+            assert source == rails[model], f"{cell} {name}: source on {source}"
+    print(f"{cell}: {len(devices)} device lines on their rails")
+
+    # check the MIM units run from G to the rail of Ms
+    print(f"{cell}: MIM lines {[(top, bottom) for _, top, bottom, _, _ in mims]}")
+    assert len(mims) == entry["mim_units"]
+    assert all((top, bottom) == ("G", ms_rail) for _, top, bottom, _, _ in mims)
+
+    # count fingers against the sizing record
+    counts = {}
+    for row in devices:
+        group = row[0].rsplit("_", 1)[0]
+        counts[group] = counts.get(group, 0) + 1
+    expected = {"MS": entry["devices"]["ms"]["fingers"],
+                "MF": entry["devices"]["mirror"]["fingers"],
+                "MA": entry["amp_fingers"], "MB": 1}
+    print(f"{cell}: fingers {counts}")
+    assert {group: counts.get(group) for group in expected} == expected
+
+
+def test_positive_tail_loop_is_not_rendered():
+    # give the P loop the N loop's amplifier and k Iref types
+    loop = tail.load_config("p")
+    devices = dict(loop["devices"], amp=dict(loop["devices"]["amp"], device="nfet_01v8"),
+                   pullup=dict(loop["devices"]["pullup"], device="pfet_01v8"))
+    design = {"ht_tail_p": {"devices": devices, "amp_fingers": 4, "mim_units": 1,
+                            "mim": loop["mim"]}}
+    with pytest.raises(tail.SizingError, match="positive") as error:
+        netlist.render_tail("p", design, TEMPLATES)
+    print(f"positive P loop refused: {error.value}")

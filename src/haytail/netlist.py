@@ -7,6 +7,7 @@ from pathlib import Path
 
 import jinja2
 
+from haytail.design import tail
 from haytail.layout import pair
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -37,12 +38,40 @@ def render_pair(cell, record, templates):
         ports=spec.ports, body=spec.body, devices=devices, dummies=dummies)
 
 
-def render_design(cell, design, templates, width=5.0):
-    """Netlist of a cell that the sizing loop sized, from the sizing record."""
-    entry = design["ht_tail_n"]
-    return environment(templates).get_template(f"{cell}.spice.j2").render(
-        d=entry["devices"], amp_fingers=entry["amp_fingers"], mim_units=entry["mim_units"],
-        mim=entry["mim"], width=_um(width), um=_um)
+def rail(spec):
+    """Supply net of a device's source and body: VSS for an nfet, VDD for a pfet."""
+    return "VSS" if tail.rail_sign(spec["device"]) > 0 else "VDD"
+
+
+def cascode_pin(spec):
+    return "VCASN" if tail.rail_sign(spec["device"]) > 0 else "VCASP"
+
+
+def bias_pin(spec):
+    return "NBIAS" if tail.rail_sign(spec["device"]) > 0 else "PBIAS"
+
+
+def render_tail(polarity, design, templates, width=5.0):
+    """Netlist of one tail loop, from one template for both polarities."""
+    cell = f"ht_tail_{polarity}"
+    entry = design[cell]
+    if tail.loop_sign(entry["devices"]) != -1:
+        raise tail.SizingError(f"{cell}: the current amplifier's sense makes the loop positive")
+    return _environment_with_rails(templates).get_template("ht_tail.spice.j2").render(
+        cell=cell, pair=polarity.upper(), d=entry["devices"], amp_fingers=entry["amp_fingers"],
+        mim_units=entry["mim_units"], mim=entry["mim"], width=_um(width), um=_um)
+
+
+def render_fold(design, templates, width=5.0):
+    """Netlist of the summing stage, from the fold's sizing."""
+    return _environment_with_rails(templates).get_template("ht_fold.spice.j2").render(
+        d=design["ht_fold"]["devices"], width=_um(width), um=_um)
+
+
+def _environment_with_rails(templates):
+    env = environment(templates)
+    env.globals.update(rail=rail, cascode_pin=cascode_pin, bias_pin=bias_pin)
+    return env
 
 
 def _um(value):
@@ -64,9 +93,12 @@ def main(argv=None):
         print(f"netlist: wrote {path}")
     with open(args.design) as handle:
         design = json.load(handle)
-    for cell in ("ht_tail_n", "ht_fold"):
+    rendered = {f"ht_tail_{polarity}": render_tail(polarity, design, templates)
+                for polarity in ("n", "p")}
+    rendered["ht_fold"] = render_fold(design, templates)
+    for cell, text in rendered.items():
         path = Path(args.out) / f"{cell}.spice"
-        path.write_text(render_design(cell, design, templates))
+        path.write_text(text)
         print(f"netlist: wrote {path}")
 
 

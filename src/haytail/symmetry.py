@@ -121,17 +121,12 @@ def pair_point(table, cell, record, params, temp=27, vdd=1.8):
     side = cell[-1]
     vcm, vd, current = params[f"vcm_{side}"], params[f"vd_{side}"], params["itail"] / 2
 
-    # source node where the half's gate voltage and body effect meet
+    # source node where the half's gate voltage and body effect meet, from the half's own rail
     nfet = entry["device"].startswith("nfet")
-    source = vcm + (-0.45 if nfet else 0.85)
-    for _ in range(40):
-        if nfet:
-            half = tail.bias(table, spec, temp, current, vds=vd - source, vsb=source)
-            target = vcm - half.vgs
-        else:
-            half = tail.bias(table, spec, temp, current, vds=source - vd, vsb=vdd - source)
-            target = vcm + half.vgs
-        source = 0.5 * source + 0.5 * target
+    near = (lambda v: v) if nfet else (lambda v: vdd - v)
+    node, half = tail.tail_node(table, spec, temp, current, near(vcm), near(vd),
+                                 start=near(vcm) - (0.45 if nfet else 0.85))
+    source = near(node)
     return half, source
 
 

@@ -7,21 +7,38 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 CONFIG = "signoff/haytail_ota.toml"
+PENDING = "signoff/pending"
+BLOCK = "haytail_ota"
 
-# figure, bench, how it is compared, tolerance
+# figure, bench, how it is compared, tolerance; each loop's figures carry its suffix
 CHECKS = [
     ("rof", "tail", "db", 6.0),
     ("a", "tail", "db", 3.0),
     ("itail_ratio", "tail", "ratio", 0.05),
-    ("pm", "tailloop_n", "deg", 10.0),
+    ("flat", "tail", "db", 6.0),
+    ("pm", "tailloop", "deg", 10.0),
+    ("phase_1hz", "tailloop", "deg", 10.0),
 ]
+LOOPS = ("n", "p")
 
-# figures that miss and are listed rather than failing; none at present
-KNOWN_MISSES = {}
+# the prediction's name of each figure, and where it is taken
+PREDICTED = {"rof": "rof", "a": "a", "itail_ratio": "itail_ratio", "flat": "flatness",
+             "pm": "pm", "phase_1hz": "phase_1hz"}
 
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.+)$")
+# figures that miss and are listed rather than failing, with the reason
+KNOWN_MISSES = {
+    "flat_p": "the P pair's gate-dependent drain leakage into its n-well (GIDL) adds a common-mode "
+              "current that the gm/ID tables do not carry (P tail report)",
+}
+
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?")
+UNMEASURED = re.compile(rf"^row (?P<row>\w+), not measured: the row is about {BLOCK}, ")
+# a bench whose row sets inputs prints them after the corner, as in "tailloop tt_27 vcm=0.9:"
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: [\w.]+=[\w.+-]+)*: (?P<figures>.+)$")
 
 
 class CheckError(RuntimeError):
@@ -56,10 +73,15 @@ def parse_summary(text, bench, corner):
         name, sep, value = field.partition("=")
         if not sep:
             raise CheckError(f"{bench} {corner}: cannot read {field!r}")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise CheckError(f"{bench} {corner}: {name} is not a number ({value!r})") from None
+
+        # a name printed more than once comes as its least and greatest value
+        match = VALUE.fullmatch(value)
+        if match is None:
+            raise CheckError(f"{bench} {corner}: {name} is not a number ({value!r})")
+        if match["high"] is None:
+            figures[name] = float(match["low"])
+        else:
+            figures[name] = (float(match["low"]), float(match["high"]))
     return figures
 
 
@@ -84,24 +106,68 @@ def simulate(bench, corner):
         result = subprocess.run(command, capture_output=True, text=True, timeout=900)
     except FileNotFoundError:
         raise CheckError("signoff is not on PATH") from None
-    if result.returncode != 0:
+    if result.returncode != 0 and not only_pending_rows(result.stdout, read_pending()):
         raise CheckError(f"signoff sim {bench} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
     return parse_summary(result.stdout, bench, corner)
 
 
+def only_pending_rows(text, pending):
+    """True when every row that signoff sim names as failed is pending for the block.
+
+    The tailloop bench runs on the tail and fold cells, but the specification's
+    tail_loop_pm row is about the whole block, so signoff sim exits 1 with that row
+    not measured. Any other failure, or none named, is not excused.
+    """
+    named = [line for line in text.splitlines() if line.startswith("row ")]
+    if not named:
+        return False
+    for line in named:
+        match = UNMEASURED.match(line)
+        if match is None or f"{BLOCK}:spec:{match['row']}" not in pending:
+            return False
+    return True
+
+
+def read_pending(path=PENDING):
+    """Keys of the open items in signoff/pending."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise CheckError(f"{path} is missing") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
+def predicted(design, loop, figure, corner):
+    """One loop's predicted figure at one corner: the tail bench's inputs, or the tailloop's."""
+    entry = design.get(f"ht_tail_{loop}")
+    if entry is None:
+        raise CheckError(f"the sizing record has no ht_tail_{loop}")
+    if figure == "phase_1hz":
+        # a negative loop has its transmission at 180 deg at low frequency
+        return 180.0
+    table = "loop_predictions" if figure == "pm" else "predictions"
+    values = entry[table].get(corner)
+    if values is None:
+        raise CheckError(f"the sizing record has no predictions of ht_tail_{loop} at {corner}")
+    return values[PREDICTED[figure]]
+
+
 def run(design, corner, simulator=simulate):
-    """Every check at one corner; returns the results."""
-    predictions = design["ht_tail_n"]["predictions"].get(corner)
-    if predictions is None:
-        raise CheckError(f"the sizing record has no predictions at {corner}")
+    """Every check of both loops at one corner; returns the results, N first."""
     measured = {}
     results = []
-    for figure, bench, kind, tolerance in CHECKS:
-        if bench not in measured:
-            measured[bench] = simulator(bench, corner)
-        if figure not in measured[bench]:
-            raise CheckError(f"bench {bench} printed no {figure}")
-        results.append(compare(figure, predictions[figure], measured[bench][figure], kind, tolerance))
+    for loop in LOOPS:
+        for figure, bench, kind, tolerance in CHECKS:
+            if bench not in measured:
+                measured[bench] = simulator(bench, corner)
+            name = f"{figure}_{loop}"
+            value = measured[bench].get(name)
+            if value is None:
+                raise CheckError(f"bench {bench} printed no {name}")
+            if isinstance(value, tuple):
+                raise CheckError(f"bench {bench} printed {name} more than once")
+            results.append(compare(name, predicted(design, loop, figure, corner), value, kind,
+                                   tolerance))
     return results
 
 
@@ -115,7 +181,8 @@ def main(argv=None):
         design = json.load(handle)
 
     failed = []
-    for result in run(design, args.corner):
+    results = run(design, args.corner)
+    for result in results:
         listed = result.figure in KNOWN_MISSES
         verdict = "ok" if result.passed else ("listed miss" if listed else "MISS")
         print(f"check: {result.figure:12s} predicted {result.predicted:.4g}  measured "
@@ -126,7 +193,11 @@ def main(argv=None):
     if failed:
         print(f"check: predictions miss ngspice at {args.corner}: {', '.join(failed)}")
         sys.exit(1)
-    print(f"check: every prediction within its tolerance at {args.corner}")
+    listed = [r.figure for r in results if not r.passed]
+    for figure in listed:
+        print(f"check: {figure} is a listed miss: {KNOWN_MISSES[figure]}")
+    print(f"check: every prediction within its tolerance at {args.corner}"
+          + (f", apart from the listed misses {', '.join(listed)}" if listed else ""))
 
 
 if __name__ == "__main__":

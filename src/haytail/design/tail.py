@@ -1,5 +1,6 @@
-"""Sizing of the N tail loop from the gm/ID tables."""
+"""Sizing of the N and P tail loops from the gm/ID tables."""
 
+import functools
 import tomllib
 from pathlib import Path
 
@@ -14,6 +15,18 @@ MIM_DW = 0.15
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (27, -40, 85)
+
+# the sensed mirror, its cascode and the IB sink of each loop, as the fold sizing names them
+FOLD_SIDES = {
+    "n": {"mirror": "top", "cascode": "top_cascode", "sink": "nsink",
+          "sink_cascode": "nsink_cascode"},
+    "p": {"mirror": "bottom", "cascode": "bottom_cascode", "sink": "psink",
+          "sink_cascode": "psink_cascode"},
+}
+
+
+class SizingError(ValueError):
+    """A sizing file that is missing, unreadable or inconsistent."""
 
 
 def corner_name(process, temp):
@@ -33,39 +46,80 @@ def bias(table, spec, temp, current, vds, vsb=0.0, fingers=None):
     """Look up one device of `fingers` fingers carrying `current` at VDS and VSB."""
     fingers = fingers or spec["fingers"]
     width = table.width * fingers
-    return table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
-                        id_w=current / width).scaled(fingers)
+    return _lookup(table, spec["device"], temp, spec["l"], vds, vsb, "id_w",
+                   current / width).scaled(fingers)
 
 
 def at_vgs(table, spec, temp, vgs, vds, vsb=0.0, fingers=None):
     """Look up one device at a gate voltage, for a device that is off."""
     fingers = fingers or spec["fingers"]
-    return table.lookup(spec["device"], temp, spec["l"], vds=vds, vsb=vsb,
-                        vgs=vgs).scaled(fingers)
+    return _lookup(table, spec["device"], temp, spec["l"], vds, vsb, "vgs", vgs).scaled(fingers)
 
 
-def predict(table, temp, config, pair, amp_fingers, mim_units):
-    """Operating point, poles and loop figures of the N tail at one corner."""
-    b = config["bias"]
-    d = config["devices"]
-    vdd, vcm, iref, ib = b["vdd"], b["vcm"], b["iref"], b["ib"]
+# Keep every finger looked up, because the sizing searches ask for the same bias many times.
+@functools.lru_cache(maxsize=None)
+def _lookup(table, device, temp, length, vds, vsb, kind, value):
+    return table.lookup(device, temp, length, vds=vds, vsb=vsb, **{kind: value})
+
+
+def rail_sign(device):
+    """+1 for a device whose current rises with its gate voltage (nfet), -1 for a pfet."""
+    if device.startswith("nfet"):
+        return 1
+    if device.startswith("pfet"):
+        return -1
+    raise SizingError(f"unknown device type {device!r}")
+
+
+def loop_sign(devices):
+    """Sign of the loop transmission at DC: -1 for negative feedback.
+
+    A rising sensed current drives the amplifier's partner, which pulls the gate node
+    of Ms toward its own rail (down for an nfet partner), and Ms turns that into tail
+    current with its own sign.
+    """
+    pull = -rail_sign(devices["amp"]["device"])
+    return rail_sign(devices["ms"]["device"]) * pull
+
+
+def tail_node(table, pair, temp, current, gate, drain, start=0.3):
+    """Source node of a conducting pair half, from its own rail, with the body effect."""
+    node = start
+    for _ in range(40):
+        half = bias(table, pair, temp, current, vds=drain - node, vsb=node)
+        node = 0.5 * node + 0.5 * (gate - half.vgs)
+    return node, half
+
+
+def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias"):
+    """Operating point, poles and loop figures of one tail loop at one corner.
+
+    Every voltage is taken from Ms's own rail (VSS for the N loop, VDD for the P loop),
+    so both loops run through the same lines. point names the [bias] or [loop] table
+    of the loop's sizing file: the tail bench's or the tailloop bench's input voltages.
+    """
+    b = loop["bias"]
+    d = loop["devices"]
+    vdd, iref, ib = b["vdd"], b["iref"], b["ib"]
+    near = (lambda v: v) if loop["polarity"] == "n" else (lambda v: vdd - v)
+    vcm, vsw = near(loop[point]["vcm"]), near(loop[point]["vsw"])
+    fold_gate = vdd - near(b["vcas_fold"])
+    sink_gate = near(b["vcas_sink"])
     i_half = eq.tail_current(iref) / 2
     i_tail = 2 * i_half
     i_k = iref / amp_fingers
 
-    # top mirror and cascodes fix the pair drains
+    # sensed mirror and its cascode fix the pair drains
     cascode = bias(table, d["cascode"], temp, ib, vds=0.4)
-    v_dp = b["vcasp"] + cascode.vgs
-    mirror = bias(table, d["mirror"], temp, i_half + ib, vds=vdd - v_dp)
-    v_sense = vdd - mirror.vgs
-    cascode = bias(table, d["cascode"], temp, ib, vds=v_dp - v_sense)
+    drain = fold_gate - cascode.vgs
+    mirror = bias(table, d["mirror"], temp, i_half + ib, vds=drain)
+    cascode = bias(table, d["cascode"], temp, ib, vds=max(0.05, mirror.vgs - drain), vsb=drain)
+    v_dp = vdd - drain
 
-    # tail node, where the pair's VGS and its body effect meet
-    v_tail = 0.3
-    for _ in range(30):
-        half = bias(table, pair, temp, i_half, vds=v_dp - v_tail, vsb=v_tail)
-        v_tail = 0.5 * v_tail + 0.5 * (vcm - half.vgs)
-    switch = at_vgs(table, pair, temp, max(0.0, b["vsw"] - v_tail), vds=v_dp - v_tail, vsb=v_tail)
+    # tail node: the pair halves or the switch halves, whichever gate sits further from the rail
+    gate, other = max(vcm, vsw), min(vcm, vsw)
+    v_tail, half = tail_node(table, pair, temp, i_half, gate, v_dp)
+    switch = at_vgs(table, pair, temp, max(0.0, other - v_tail), vds=v_dp - v_tail, vsb=v_tail)
 
     # tail device and the current amplifier
     ms = bias(table, d["ms"], temp, i_tail, vds=v_tail)
@@ -77,24 +131,25 @@ def predict(table, temp, config, pair, amp_fingers, mim_units):
 
     # copy path into the amplifier's input
     copy_cascode = bias(table, d["copy_cascode"], temp, i_half + ib, vds=0.4)
-    v_copy = b["vcasp"] + copy_cascode.vgs
-    copy = bias(table, d["mirror"], temp, i_half + ib, vds=vdd - v_copy)
-    copy_cascode = bias(table, d["copy_cascode"], temp, i_half + ib, vds=v_copy - amp_in.vgs)
+    copy_drain = fold_gate - copy_cascode.vgs
+    copy = bias(table, d["mirror"], temp, i_half + ib, vds=copy_drain)
+    copy_cascode = bias(table, d["copy_cascode"], temp, i_half + ib,
+                        vds=max(0.05, vdd - copy_drain - amp_in.vgs), vsb=copy_drain)
     sink_cascode = bias(table, d["sink_cascode"], temp, ib, vds=0.4)
+    sink_node = sink_gate - sink_cascode.vgs
     sink_cascode = bias(table, d["sink_cascode"], temp, ib,
-                        vds=max(0.05, amp_in.vgs - (b["vcasn"] - sink_cascode.vgs)),
-                        vsb=b["vcasn"] - sink_cascode.vgs)
+                        vds=max(0.05, amp_in.vgs - sink_node), vsb=sink_node)
 
     # gate node: the loop's dominant pole
     r_gate = 1 / (partner.gds + pullup.gds)
-    c_mim = mim_units * mim_capacitance(config["mim"]["w"], config["mim"]["l"])
+    c_mim = mim_units * mim_capacitance(loop["mim"]["w"], loop["mim"]["l"])
     c_gate = c_mim + ms.cgg + partner.cdb + pullup.cdb + partner.cgd + pullup.cgd
     a = eq.current_amp_gain(ms.gm, 1 / partner.gds, 1 / pullup.gds)
     k = 1 / amp_fingers
     t0 = eq.loop_gain(a, k)
     dominant = eq.pole(1 / r_gate, c_gate)
 
-    # every other pole in the loop
+    # every other pole in the loop; the sensed gate carries both mirror devices and the copy
     poles = {
         "tail": eq.pole(2 * (half.gm + half.gmb + switch.gm + switch.gmb),
                         2 * (half.cgs + half.csb + switch.cgs + switch.csb) + ms.cdb),
@@ -110,15 +165,21 @@ def predict(table, temp, config, pair, amp_fingers, mim_units):
     lag = eq.extra_lag(fc, list(poles.values()))
     gain_10k = abs(eq.loop_response(1e4, t0, dominant, list(poles.values())))
     ro = 1 / ms.gds
+    rof = eq.output_resistance(0.0, a, ro, k)
     c_s = eq.source_capacitance(2 * half.csb, 2 * switch.csb, ms.cdb)
     return {
         "itail": i_tail, "itail_ratio": i_tail / iref, "a": a, "k": k, "t0": t0,
-        "rof": eq.output_resistance(0.0, a, ro, k), "ro": ro,
+        "rof": rof, "ro": ro, "flatness": follower_gain(half) / (rof * i_tail),
         "dominant": dominant, "crossover": fc, "pm": pm, "lag": lag, "gain_10k": gain_10k,
         "poles": poles, "c_gate": c_gate, "c_mim": c_mim, "c_s": c_s,
-        "v_tail": v_tail, "v_gate": v_gate, "v_dp": v_dp, "v_sense": v_sense,
-        "gm_ms": ms.gm,
+        "v_tail": v_tail, "v_gate": v_gate, "v_dp": v_dp, "v_sense": vdd - mirror.vgs,
+        "gm_ms": ms.gm, "sign": loop_sign(d),
     }
+
+
+def follower_gain(half):
+    """How far the tail node follows the inputs: gm / (gm + gmb + gds) of a pair half."""
+    return half.gm / (half.gm + half.gmb + half.gds)
 
 
 def worst(predictions, key, lowest=True):
@@ -130,42 +191,97 @@ def worst(predictions, key, lowest=True):
     return name, predictions[name][key]
 
 
-def size(config, record, tables):
-    """Pick the input diode's fingers and the gate-node MIM units.
+def size(loop, record, tables):
+    """Pick the input diode's fingers and the gate-node MIM units of one loop.
 
     Candidates go from the least MIM area up, and from the largest k down. The first
-    that keeps the summed lag and the 10 kHz loop gain at every corner is taken.
+    that keeps the summed lag and the 10 kHz loop gain at every corner, at the tailloop
+    bench's inputs, is taken.
     """
-    search = config["search"]
-    pair = _pair_spec(record, config["pair"]["record"])
+    if loop_sign(loop["devices"]) != -1:
+        raise SizingError(f"the {loop['polarity'].upper()} loop as drawn is positive feedback: "
+                          f"its amplifier ({loop['devices']['amp']['device']}) pulls the gate of "
+                          f"Ms ({loop['devices']['ms']['device']}) the way that raises the tail")
+    search = loop["search"]
+    name = f"tail_{loop['polarity']}"
+    pair = pair_spec(record, loop["pair"]["record"])
     tried = []
     for mim_units in search["mim_units"]:
         for amp_fingers in search["amp_fingers"]:
             predictions = {}
-            for name, process, temp in CORNERS:
-                predictions[name] = predict(tables[process], temp, config, pair, amp_fingers,
-                                            mim_units)
+            for corner, process, temp in CORNERS:
+                predictions[corner] = predict(tables[process], temp, loop, pair, amp_fingers,
+                                              mim_units, point="loop")
             lag_corner, lag = worst(predictions, "lag", lowest=False)
             gain_corner, gain = worst(predictions, "gain_10k")
             tried.append((amp_fingers, mim_units, lag, lag_corner, gain, gain_corner))
-            print(f"tail_n: k = 1/{amp_fingers}, {mim_units} MIM units: worst lag {lag:.1f} deg "
+            print(f"{name}: k = 1/{amp_fingers}, {mim_units} MIM units: worst lag {lag:.1f} deg "
                   f"at {lag_corner}, worst 10 kHz loop gain {gain:.0f} at {gain_corner}", flush=True)
             if lag <= search["max_lag"] and gain >= search["min_gain_10k"]:
+                at_bias = {corner: predict(tables[process], temp, loop, pair, amp_fingers,
+                                           mim_units, point="bias")
+                           for corner, process, temp in CORNERS}
                 return {"amp_fingers": amp_fingers, "mim_units": mim_units,
-                        "predictions": predictions, "tried": tried}
-    raise ValueError("no candidate keeps the lag and the 10 kHz loop gain at every corner")
+                        "predictions": at_bias, "loop_predictions": predictions, "tried": tried}
+    raise ValueError(f"{name}: no candidate keeps the lag and the 10 kHz loop gain at every corner")
 
 
-def _pair_spec(record, cell):
-    entry = record[cell]
-    return {"device": entry["device"], "l": entry["l"], "fingers": entry["fingers"]}
+def pair_spec(record, cell):
+    try:
+        entry = record[cell]
+        return {"device": entry["device"], "l": entry["l"], "fingers": entry["fingers"]}
+    except KeyError as missing:
+        raise SizingError(f"the pair record has no {missing} for {cell}") from None
 
 
-def load_config(path=ROOT / "sizing" / "tail_n.toml"):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+def assemble(config, fold_config, fold_result):
+    """One loop's sizing file completed with the fold's shared bias and chosen devices."""
+    polarity = config.get("polarity")
+    if polarity not in FOLD_SIDES:
+        raise SizingError(f"polarity must be 'n' or 'p', not {polarity!r}")
+    sides = FOLD_SIDES[polarity]
+    shared = fold_config["bias"]
+    vcas = {"n": (shared["vcasp"], shared["vcasn"]), "p": (shared["vcasn"], shared["vcasp"])}
+    loop = dict(config)
+    loop["bias"] = dict(config["bias"], vdd=shared["vdd"], ib=shared["ib"],
+                        vcas_fold=vcas[polarity][0], vcas_sink=vcas[polarity][1])
+    loop["devices"] = dict(config["devices"], mirror=fold_result[sides["mirror"]],
+                           cascode=fold_config["devices"][sides["cascode"]],
+                           sink=fold_result[sides["sink"]],
+                           sink_cascode=fold_config["devices"][sides["sink_cascode"]])
+    for role, spec in loop["devices"].items():
+        for key in ("device", "l"):
+            if key not in spec:
+                raise SizingError(f"tail_{polarity}: device {role} has no {key}")
+    if config["bias"]["iref"] != shared["i_half"]:
+        raise SizingError(f"tail_{polarity}: Iref {config['bias']['iref']:g} A does not give the "
+                          f"fold's half current {shared['i_half']:g} A")
+    return loop
+
+
+def load_toml(path, sections):
+    """A sizing file, with the sections it must have."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"sizing file {path} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"sizing file {path} cannot be read: {error}") from None
+    missing = [section for section in sections if section not in data]
+    if missing:
+        raise SizingError(f"sizing file {path} has no {', '.join(missing)}")
+    return data
+
+
+def load_config(polarity="n", path=None):
+    path = path or ROOT / "sizing" / f"tail_{polarity}.toml"
+    config = load_toml(path, ("polarity", "bias", "loop", "pair", "devices", "mim", "search"))
+    if config["polarity"] != polarity:
+        raise SizingError(f"{path} sizes the {config['polarity']!r} loop, not {polarity!r}")
+    return config
 
 
 def load_tables(root=None):
     return {process: gmid.load(process, root=root) for process in PROCESSES}
-

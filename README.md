@@ -9,8 +9,8 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 | `ht_pair_n` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
 | `ht_pair_p` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
 | `ht_tail_n` | sized and netlisted, not drawn | tail transistor Ms, current amplifier with a 1:4 partner and 100 fF MIM at the gate of Ms, cascoded 1:1 feedback copy and IB sink |
-| `ht_tail_p` | not built | the same in the other polarity |
-| `ht_fold` | top mirror netlisted, the rest not built | P-type top and N-type bottom mirrors of the summing stage, both diode branches fed from one floating IB |
+| `ht_tail_p` | sized and netlisted, not drawn | the same in the other polarity, from the same template |
+| `ht_fold` | both mirrors' diode and output branches netlisted, the floating IB not built | P-type top and N-type bottom mirrors of the summing stage, sized for 3 % sigma and 150 mV of floating-IB headroom |
 | `ht_bias` | not built | bias from the IBIAS pin |
 | `haytail_ota` | not built | the block that is signed off |
 
@@ -31,15 +31,27 @@ Ports of each pair cell:
 | VSS | P+ ring and substrate (both cells), body of the N pair |
 | VDD | N+ ring and N-well, body of the P pair (`ht_pair_p` only) |
 
-Ports of `ht_tail_n`:
+Ports of `ht_tail_n` and `ht_tail_p`:
 
 | port | meaning |
 | --- | --- |
-| TAIL | drain of Ms, to the N pair's TAIL |
-| SENSE | gate of the top mirror, whose diode-side device carries Itail/2 + IB |
+| TAIL | drain of Ms, to the pair's TAIL |
+| SENSE | gate of the sensed mirror (top for N, bottom for P), whose diode-side device carries Itail/2 + IB |
 | VCASP, VCASN | gates of the P and N cascodes |
-| NBIAS | gate of the IB sink, shared with the fold's IB sink |
-| IREF | Iref is drawn out of this pin; the loop holds Itail = 2 Iref |
+| NBIAS (N), PBIAS (P) | gate of the loop's IB copy, shared with the fold's IB device of the same side |
+| IREF | Iref is drawn out of this pin in the N loop and pushed into it in the P loop; the loop holds Itail = 2 Iref |
+| VDD, VSS | supplies |
+
+Ports of `ht_fold`:
+
+| port | meaning |
+| --- | --- |
+| DPN, DNN | drains of the N pair, into the top mirror's diode and output sides |
+| DPP, DNP | drains of the P pair, into the bottom mirror's diode and output sides |
+| OUT | output, where both output branches meet |
+| SENSEN, SENSEP | gates of the top and bottom mirrors, sensed by the N and P loops |
+| VCASP, VCASN | gates of the P and N cascodes |
+| NBIAS, PBIAS | gates of the IB devices of the top and bottom diode branches |
 | VDD, VSS | supplies |
 
 ## Setting up and running
@@ -51,7 +63,7 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the N tail loop, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the summing stage's mirrors and both tail loops, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
 
 | target | does |
 | --- | --- |
@@ -60,8 +72,9 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail and tailloop_n benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells |
-| `make prediction-test` | the N tail's predictions against ngspice at tt_27 |
+| `make sim` | the tail and tailloop benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells |
+| `make prediction-test` | both tails' predictions against ngspice at tt_27 |
+| `make mismatch-check` | each chosen mirror and IB sink against a 40-sample Monte Carlo of its pair |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
 | `make pair-report` | `reports/pair_symmetry.md` from the last `make signoff`, with its hand check |
 
@@ -112,19 +125,21 @@ A lookup gives one finger of the table's width, and `scaled(fingers)` gives a de
 
 The pair sizes come from a first hand calculation in `sizing/hand.toml`, explained in `reports/hand_sizing.md`.
 
-The N tail loop is sized by `haytail.design` from the gm/ID tables. `sizing/tail_n.toml` fixes the device lengths and finger counts, the bias and the search. For each candidate, the loop predicts the operating point, A = gMs (ro1 || roM2), the loop gain T = beta k A with beta = 1/2, the dominant pole at the gate of Ms and the poles at the tail node, the fold node, the mirror gate, the copy and the amplifier's input, at all 15 corners. It takes the first candidate, in order of MIM area and then of k, whose non-dominant poles add at most 40 deg of lag at the crossover and whose loop gain at 10 kHz is at least 50 at every corner. Rof is predicted as Rf + (1 + beta k A) ro, because the loop gain that multiplies ro is beta k A. The loop holds Itail = 2 Iref, because the 1:1 copy reads one half of the tail; the requirements word this as Iref at twice the tail, which a 1:1 copy of one half cannot give.
+The summing stage's mirrors are sized first (`sizing/fold.toml`, `haytail.design.fold`). Of the mirror candidates whose 1:1 pair keeps sigma(dI/I) within 3 % on the kit's mismatch model at tt 27 C (`haytail.design.mismatch`, which reads the kit's `delvto` term through the combined library and takes gm/ID from the tables), the sizing keeps the top and bottom pair that holds the floating IB's headroom, VDD − VSG(top diode) − VGS(bottom diode) at Itail/2 + IB, to at least 150 mV at every corner with the highest gate pole. Each loop's IB sink is the least gate area within 3 %. `make mismatch-check` holds each chosen pair's predicted sigma against a 40-sample fixed-seed ngspice Monte Carlo of that pair.
 
-`make prediction-test` runs the tail and tailloop_n benches at tt_27 and holds Rof within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2 and the loop margin within 10 deg of the predictions. A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) is a `[[fault]]` entry that must fail it.
+Both tail loops are then sized by the same code from one sizing file each (`sizing/tail_n.toml`, `sizing/tail_p.toml`), which fixes the device lengths and finger counts, the bias and the search; the P loop is the N loop's circuit in the other polarity, and the code works in voltages taken from the rail of Ms. For each candidate, the loop predicts the operating point, A = gMs (ro1 || roM2), the loop gain T = beta k A with beta = 1/2, the dominant pole at the gate of Ms and the poles at the tail node, the fold node, the mirror gate, the copy and the amplifier's input, at all 15 corners. It takes the first candidate, in order of MIM area and then of k, whose non-dominant poles add at most 40 deg of lag at the crossover and whose loop gain at 10 kHz is at least 50 at every corner, at the tailloop bench's inputs. A loop whose amplifier would pull the gate of Ms the way that raises the tail is refused by the sizing and by the netlist. Rof is predicted as Rf + (1 + beta k A) ro, because the loop gain that multiplies ro is beta k A. The loop holds Itail = 2 Iref, because the 1:1 copy reads one half of the tail; the requirements word this as Iref at twice the tail, which a 1:1 copy of one half cannot give.
+
+`make prediction-test` runs the tail and tailloop benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
 
 ## Benches
 
 | bench | prints |
 | --- | --- |
-| `benches/tail.sp` (tail) | the N tail current at VCM 0.6, 0.9, 1.2 and 1.5 V, the lowest VCM where it stays within 5 %, Rof at 1 Hz, Itail/Iref, A from the operating point, and a start-up from zero gate voltage |
-| `benches/tailloop_n.sp` (tailloop_n) | the N tail's loop gain from two injections at the tail node: margin, crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other loop's Iref at zero and its compliance edge (N below 0.9 V, P above 0.5 V), and the start-up of both loops (N figures first, suffixes `_n` and `_p`) |
+| `benches/tailloop.sp` (tailloop) | both pairs at VCM 0.9 V with both switch gates on one node at 0.5 V; each loop broken in turn at its tail node by two injections: `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
 | `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
-The specification's tailloop bench covers both tail loops, so it waits for `ht_tail_p`; `reports/tail_n.md` gives the N loop at every corner.
+The tailloop bench runs on the tail and fold cells; the specification's tail_loop_pm row is about the whole block, so it stays pending until the bench runs on `haytail_ota`. `reports/tail_n.md` and `reports/tail_p.md` give both loops at every corner.
 
 ## Documents
 
@@ -134,5 +149,5 @@ The specification's tailloop bench covers both tail loops, so it waits for `ht_t
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
 | `reports/pair_symmetry.md` | each pair cell's extracted drain capacitances, its common-mode row at every corner and a hand check |
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
-| `reports/predictions.md` | the N tail's predicted figures at every corner |
-| `reports/tail_n.md` | the N tail loop measured at every corner |
+| `reports/predictions.md` | the summing stage's mirrors and both tails' predicted figures at every corner |
+| `reports/tail_n.md`, `reports/tail_p.md` | each tail loop measured at every corner, the floating IB's headroom and the tails' spread under mismatch |
