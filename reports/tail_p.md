@@ -67,7 +67,7 @@ The least is 224 mV at ss_m40. By hand there: 1.8 V − 0.992 V − 0.584 V = 22
 
 ## Mismatch
 
-A 40-sample run of the tail bench at tt 27 C (`signoff sim signoff/haytail_ota.toml tail --schematic --corner tt_27 --samples 40`, signoff's fixed seeds) gives these spreads:
+A 40-sample run of the tail bench at tt 27 C (`signoff sim signoff/haytail_ota.toml tail --schematic --corner tt_27 --samples 40`, signoff's fixed seeds) gives these spreads. It was run before the bench's DC sweeps were narrowed to the compliance edges, which leaves the operating point that gives these figures as it is.
 
 | tail | mean of Itail/Iref | sigma of Itail | least and greatest Itail (uA) | predicted sigma |
 | --- | --- | --- | --- | --- |
