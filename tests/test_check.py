@@ -258,3 +258,19 @@ def test_pending_file_read(tmp_path):
     with pytest.raises(CheckError, match="is missing"):
         check.read_pending(tmp_path / "none")
     print("pending keys read, a missing file refused")
+
+
+def test_bench_option_prints_figures(monkeypatch, capsys):
+    monkeypatch.setattr(check, "simulate", lambda bench, corner: {"pm_n": 60.4, "pm": (58.9, 60.4)})
+    check.main(["--bench", "tailloop", "--corner", "tt_27"])
+    out = capsys.readouterr().out
+    print(out)
+    assert "tailloop tt_27: pm_n = 60.4" in out
+
+    # check a failed run exits non-zero
+    def failing(bench, corner):
+        raise CheckError("signoff sim tailloop failed")
+    monkeypatch.setattr(check, "simulate", failing)
+    with pytest.raises(SystemExit) as stop:
+        check.main(["--bench", "tailloop", "--corner", "tt_27"])
+    assert stop.value.code == 1

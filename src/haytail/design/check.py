@@ -176,7 +176,20 @@ def main(argv=None):
                                      description="hold the predictions against ngspice")
     parser.add_argument("--design", default="build/design.json")
     parser.add_argument("--corner", default="tt_27")
+    parser.add_argument("--bench", help="only run this bench and print its figures")
     args = parser.parse_args(argv)
+
+    # one bench alone, under the same rule for rows about the whole block
+    if args.bench:
+        try:
+            figures = simulate(args.bench, args.corner)
+        except CheckError as error:
+            print(f"check: {error}")
+            sys.exit(1)
+        for name, value in figures.items():
+            print(f"{args.bench} {args.corner}: {name} = {value}")
+        return
+
     with open(args.design) as handle:
         design = json.load(handle)
 

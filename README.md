@@ -72,7 +72,7 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail and tailloop benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells |
+| `make sim` | the tail and tailloop benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; tailloop runs through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while its row waits for the whole block |
 | `make prediction-test` | both tails' predictions against ngspice at tt_27 |
 | `make mismatch-check` | each chosen mirror and IB sink against a 40-sample Monte Carlo of its pair |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
