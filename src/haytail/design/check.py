@@ -204,6 +204,8 @@ def main(argv=None):
         if not result.passed and not listed:
             failed.append(result.figure)
     if failed:
+        for figure in failed:
+            print(f"check: {figure} misses its prediction at {args.corner}")
         print(f"check: predictions miss ngspice at {args.corner}: {', '.join(failed)}")
         sys.exit(1)
     listed = [r.figure for r in results if not r.passed]
