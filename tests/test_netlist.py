@@ -149,3 +149,23 @@ def test_positive_tail_loop_is_not_rendered():
     with pytest.raises(tail.SizingError, match="positive") as error:
         netlist.render_tail("p", design, TEMPLATES)
     print(f"positive P loop refused: {error.value}")
+
+
+@pytest.mark.parametrize("bench", ["tail.sp", "tailloop.sp"])
+def test_bench_references_are_the_sized_ib_devices(bench):
+    design_path = ROOT / "build" / "design.json"
+    if not design_path.is_file():
+        pytest.fail(f"{design_path} is missing; `make size` writes it")
+    devices = json.loads(design_path.read_text())["ht_fold"]["devices"]
+    text = (ROOT / "benches" / bench).read_text()
+
+    # each IB reference diode must be the device its copies are, one line per finger
+    for prefix, side in (("XNREF", "nsink"), ("XPREF", "psink")):
+        lines = [line for line in text.splitlines() if line.startswith(prefix)]
+        spec = devices[side]
+        print(f"{bench}: {prefix} has {len(lines)} lines, {side} is {spec}")
+        assert len(lines) == spec["fingers"]
+        for line in lines:
+            match = DEVICE.match(line)
+            assert match, f"unparsed reference line: {line}"
+            assert match[6] == spec["device"] and float(match[8]) == spec["l"]
