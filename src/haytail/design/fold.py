@@ -22,16 +22,9 @@ def mirror_point(table, temp, config, spec, side):
     Voltages are taken from the mirror's own rail.
     """
     b = config["bias"]
-    cascode = config["devices"][f"{side}_cascode"]
     gate = b["vdd"] - b["vcasp"] if side == "top" else b["vcasn"]
-    current = b["i_half"] + b["ib"]
-
-    # the cascode carries IB and sets the mirror device's drain
-    cascode_point = tail.bias(table, cascode, temp, b["ib"], vds=0.4)
-    drain = gate - cascode_point.vgs
-    point = tail.bias(table, spec, temp, current, vds=max(drain, 0.05))
-    cascode_point = tail.bias(table, cascode, temp, b["ib"],
-                                 vds=max(point.vgs - drain, 0.05), vsb=drain)
+    point, _, drain = tail.sensed_mirror(table, temp, spec, config["devices"][f"{side}_cascode"],
+                                         b["i_half"] + b["ib"], b["ib"], gate)
     return point, {"drain": drain, "cascode_vds": point.vgs - drain}
 
 

@@ -82,6 +82,19 @@ def loop_sign(devices):
     return rail_sign(devices["ms"]["device"]) * pull
 
 
+def sensed_mirror(table, temp, mirror, cascode, current, ib, gate):
+    """A mirror's diode-side device at `current` and its cascode at IB.
+
+    gate is the cascode's gate voltage and every voltage is taken from the mirror's
+    own rail. Returns both points and the drain voltage that the cascode gives.
+    """
+    cascode_point = bias(table, cascode, temp, ib, vds=0.4)
+    drain = gate - cascode_point.vgs
+    point = bias(table, mirror, temp, current, vds=max(drain, 0.05))
+    cascode_point = bias(table, cascode, temp, ib, vds=max(point.vgs - drain, 0.05), vsb=drain)
+    return point, cascode_point, drain
+
+
 def tail_node(table, pair, temp, current, gate, drain, start=0.3):
     """Source node of a conducting pair half, from its own rail, with the body effect."""
     node = start
@@ -110,10 +123,8 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias"):
     i_k = iref / amp_fingers
 
     # sensed mirror and its cascode fix the pair drains
-    cascode = bias(table, d["cascode"], temp, ib, vds=0.4)
-    drain = fold_gate - cascode.vgs
-    mirror = bias(table, d["mirror"], temp, i_half + ib, vds=drain)
-    cascode = bias(table, d["cascode"], temp, ib, vds=max(0.05, mirror.vgs - drain), vsb=drain)
+    mirror, cascode, drain = sensed_mirror(table, temp, d["mirror"], d["cascode"], i_half + ib, ib,
+                                           fold_gate)
     v_dp = vdd - drain
 
     # tail node: the pair halves or the switch halves, whichever gate sits further from the rail
