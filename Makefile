@@ -68,10 +68,12 @@ guard-rings: layout
 
 # every bench at the typical corner, on the schematics; the pair cells' symmetry bench only
 # means anything on their extracted netlists. signoff sim exits 1 on tailloop while its
-# row waits for the whole block, so that bench runs through the check's pending-row rule.
+# row waits for the whole block, and on handover while share_06 stands as a listed miss, so
+# those benches run through the check's rule for met and pending rows.
 sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
 	$(PY) -m haytail.design.check --bench tailloop --corner $(TYPICAL)
+	$(PY) -m haytail.design.check --bench handover --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
 
 # each chosen mirror and IB sink against a 40-sample fixed-seed Monte Carlo of its own pair

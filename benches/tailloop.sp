@@ -1,14 +1,20 @@
 * Tail loop gains, each loop broken in turn at its tail node by a two-injection probe
-* Both pairs at VCM 0.9 V with both switch gates on one node: the N pair carries the N tail,
-* and the P switch carries the P tail. Voltage and current are injected in two AC runs a loop
-* and combined into the loop gain T. pm is printed once for each loop, N first.
+* Both pairs on one common mode with both switch gates on the replica's node. At VCM 0.9 V
+* the N pair carries the N tail and the P switch carries the P tail. With half=1 the bench
+* first finds the handover centre, where the two pairs carry equal Gm, by a slow VCM ramp
+* with 1 mV of differential input, and breaks both loops there. Voltage and current are
+* injected in two AC runs a loop and combined into the loop gain T. pm is printed once for
+* each loop, N first.
 
-.param vcm=0.9 vsw=0.5 iref=0.4u ib=0.4u vcasp=0.55 vcasn=0.75
+.param vcm=0.9 half=0 iref=0.4u ib=0.4u irep=0.1u vcasp=0.55 vcasn=0.75
+.csparam half={half}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vcm}
-Vsw sw 0 {vsw}
+Vcm cm0 0 {vcm}
+Vramp cm cm0 pwl(0 0 1m 0 6.5m 0.55)
+Vinp inp cm 0
+Vinn cm inn 0
 Vout out 0 {vdd/2}
 Vcasp vcasp 0 {vcasp}
 Vcasn vcasn 0 {vcasn}
@@ -18,13 +24,19 @@ XPREF_0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
 Iibp pbias 0 {ib}
 Irefn irefn 0 {iref}
 Irefp vdd irefp {iref}
+Irep vdd sw {irep}
+Xbias sw vdd 0 ht_bias
 
 * both loops, each with its probe between the pair's tail node and the drain of Ms
-Xpn cm cm dpn dnn tailn sw 0 ht_pair_n
+Xpn inp inn dpn0 dnn0 tailn sw 0 ht_pair_n
+Vdpn dpn dpn0 0
+Vdnn dnn dnn0 0
 Vprobe_n tailn tailmsn dc 0 ac 0
 Iprobe_n 0 tailmsn dc 0 ac 0
 Xtn tailmsn sensen vcasp vcasn nbias irefn vdd 0 ht_tail_n
-Xpp cm cm dpp dnp tailp sw vdd 0 ht_pair_p
+Xpp inp inn dpp0 dnp0 tailp sw vdd 0 ht_pair_p
+Vdpp dpp0 dpp 0
+Vdnp dnp0 dnp 0
 Vprobe_p tailp tailmsp dc 0 ac 0
 Iprobe_p 0 tailmsp dc 0 ac 0
 Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
@@ -32,6 +44,21 @@ Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn nbias pbias vdd 0 ht_fold
 
 .control
 set num_threads=1
+
+* handover centre: ramp VCM from 0.2 to 0.75 V with 1 mV of differential input
+if half > 0
+  alter vcm dc = 0.2
+  alter vinp dc = 0.5m
+  alter vinn dc = 0.5m
+  tran 10u 6.5m
+  let gm_diff = (i(vdpn) - i(vdnn)) - (i(vdnp) - i(vdpp))
+  meas tran vcm_half find v(cm) when gm_diff=0 rise=1
+  set centre = "$&vcm_half"
+  alter vcm dc = $centre
+  alter vinp dc = 0
+  alter vinn dc = 0
+  print vcm_half
+end
 
 * N loop: voltage, then current injection
 alter vprobe_n ac = 1

@@ -12,8 +12,7 @@ found by the single-device runs of the hand sizing of the input pairs, H3
 while the N tail was built, and L1 by extracting the drawn pair cells. Rows
 T1 to T5 come from a third reading before the P loop, the handover and the
 summing stage, backed by single-device operating points and a 30-sample
-mismatch run. T1 to T3 are fixed here, and T4 and T5 are added with the handover
-and the bias cell. The plan was fixed for
+mismatch run. T1 to T4 are in the table, and T5 is added with the bias cell. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -93,9 +92,11 @@ every row without easing any requirement or limit of the specification.
        VCM 0.9 V, the printed exit bands, and one run outside CI at the
        slow-cold and fast-hot crossings. The switch itself is drawn in
        ``ht_pair_n`` and ``ht_pair_p`` as two devices of the pair's type and
-       size in the pair's common-centroid group. The handover placement and
-       its checks are not built yet, pending as ``haytail_ota:spec:cmrr``,
-       ``haytail_ota:spec:tail_loop_pm``, ``haytail:exit_band`` and
+       size in the pair's common-centroid group. The handover bench sweeps
+       VCM from 0.3 to 1.3 V with both switch gates on the replica's node,
+       and both tails stay within 0.84 % of their 0.9 V value at every
+       corner (exit band report). The cmrr bench is not built yet, pending
+       as ``haytail_ota:spec:cmrr``, ``haytail_ota:spec:tail_loop_pm`` and
        ``haytail:crossings``.
    * - R5. The CMRR model would miss ngspice by far more than 6 dB
      - Gate and source of an input device move together under common mode,
@@ -237,9 +238,9 @@ every row without easing any requirement or limit of the specification.
      - The cmrr_mismatch row at 0.9 V and the printed handover figures. The
        switch itself is drawn in ``ht_pair_n`` and ``ht_pair_p`` as two
        devices of the pair's type and size in the pair's common-centroid
-       group. The handover placement and its checks are not built yet,
-       pending as ``haytail_ota:spec:cmrr_mismatch`` and
-       ``haytail:exit_band``.
+       group. T4 moves the handover below VCM 0.6 V. The mismatch CMRR at
+       the handover's centre is not built yet, pending as
+       ``haytail_ota:spec:cmrr_mismatch`` and ``haytail:handover_cmrr``.
    * - S1. Gain, UGB and phase margin are measured at one VCM only
      - At VCM 0.9 V the P pair has handed over to its switch, but at tt, 27 C
        and VCM 0.62 V both pairs conduct and Gm is about 1.8 times higher.
@@ -251,7 +252,12 @@ every row without easing any requirement or limit of the specification.
      - The loop and tailloop benches run at every VCM point of the cmrr row
        as the project's own gating rows. The fold and mirror poles are sized
        against the highest UGB over VCM.
-     - Not built yet, pending as ``haytail:bench:loop_over_vcm``.
+     - The tailloop bench runs at VCM 0.6 V and at the handover's centre as
+       the project's rows ``tail_loop_pm_06`` and ``tail_loop_pm_half``: at
+       least 47.1 deg and 47.9 deg over the 15 corners on the schematics
+       (exit band report), pending only until the cells they hold are drawn.
+       The follower's loop bench over VCM is not built yet, pending as
+       ``haytail:bench:loop_over_vcm``.
    * - S2. A static offset breaks 80 dB inside a handover
      - At 27 C and VCM 0.70 V, Gm is about 17 uS and falls by about 80 uS/V,
        so an input offset Vos gives a relative common-mode gain of Vos times
@@ -324,6 +330,39 @@ every row without easing any requirement or limit of the specification.
        tail moves 7.7 % sigma (0.663 to 0.913 uA) and the P tail 6.9 %
        (0.692 to 0.936 uA), against 7.4 % and 7.2 % predicted (P tail
        report).
+   * - T4. A handover near 0.6 V leaves the low end of the cmrr row to
+       offsets
+     - The two pairs cannot have equal gm (8.6 against 12.9 uS at ss,
+       −40 C), so Gm steps 1.3 to 1.5 times through a handover and
+       d ln(Gm)/dVCM reaches about 5 per volt at its centre. With 8 mV of
+       offset that leaves about 30 dB under mismatch at VCM 0.65 to 0.70 V
+       cold, and the 5e-5 budget asks for a few microvolts of
+       abs(Vos_n − Vos_p) there.
+     - moderate
+     - One gate node for both switches, from a replica in ``ht_bias`` that
+       follows the N pair's exit with a margin, so that the handover lies below
+       0.6 V and the fading pair carries at most 5 % of Gm at 0.6 V. Built as
+       planned: three fingers of the N pair's unit at 0.1 uA, diode-connected
+       on a copy of Ms with its gate on VDD, 16 to 21 mV above the predicted N
+       exit and 4 to 6 mV above the bench's 1 % point. The fix does not hold at
+       −40 C. The P pair fades over about 40 mV per e-fold of current there
+       (its switch half sits near moderate inversion, gm/ID about 22 S/A), and
+       the N pair needs a gate of 0.53 V at fs, −40 C to carry its tail with
+       its source on VSS, so a handover complete by 0.6 V and an N tail held
+       below it cannot both hold on one node. A wider N pair lowers that gate
+       by about 21 mV for each doubling, and the first width that meets the
+       share (96 fingers) lowers the tail pole until the N loop's sizing rule
+       finds no candidate.
+     - The handover bench over 15 corners: the share at 0.6 V is at most
+       0.034 at 11 corners and 0.134 at fs, −40 C, 0.107 at ss,
+       −40 C, 0.077 at tt, −40 C and 0.054 at ff, −40 C. It stands as a
+       listed miss, ``haytail_ota:spec:share_06/schematic``, after three
+       recorded attempts (exit band report). Gm spread within 0.6 to 1.2 V
+       is at most 1.046, both tails stay within 0.84 % of their 0.9 V value
+       from VCM 0.3 to 1.3 V, and the predictions hold the bench within 6 %
+       on the share at every corner. A separate gate node for the P
+       switches met the share in a run outside the plan, at the cost of a
+       Gm dip below 0.6 V, and needs its own review before it is built.
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
@@ -389,7 +428,8 @@ every row without easing any requirement or limit of the specification.
 ``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
 ``signoff run``, and each holds its own common-mode row (L1). Both tail loops
 and both mirrors' diode and output branches of the summing stage are sized,
-netlisted and run on their schematics (R1, R2, R7, S3, H3 and T1 to T3 above).
+netlisted and run on their schematics (R1, R2, R7, S3, H3 and T1 to T3 above),
+and so is the switch-gate replica of ``ht_bias`` with the handover (T4).
 No other part of the OTA exists yet, and the tests and runs in the last column
 that name a pending key have not been run. Each of them stands in
 ``signoff/pending`` under the key given.

@@ -22,14 +22,21 @@ MEASURED = {
              "rof_p": 3.9e9, "flat_p": 2.8e-4},
     "tailloop": {"pm_n": 61.3, "phase_1hz_n": 179.8, "pm_p": 57.0, "phase_1hz_p": 179.7,
                  "crossover_n": 1.3e6},
+    "handover": {"vsw": 0.43116, "n_exit": 0.4258, "p_exit": 1.0023, "vcm_half": 0.42662,
+                 "share_06": 0.015535, "dfdv_06": 0.43639, "gm_spread": 1.0406},
 }
+HANDOVER_PREDICTED = {"vsw": 0.4310, "n_exit": 0.4122, "p_exit": 1.0237, "vcm_half": 0.4241,
+                      "share_06": 0.01538, "dfdv_06": 0.4265}
 
 
-def design_with(predictions=PREDICTED, loop_predictions=LOOP_PREDICTED, corner="tt_27"):
-    return {f"ht_tail_{loop}": {"amp_fingers": 4, "mim_units": 1,
-                                "predictions": {corner: predictions[loop]},
-                                "loop_predictions": {corner: loop_predictions[loop]}}
-            for loop in ("n", "p")}
+def design_with(predictions=PREDICTED, loop_predictions=LOOP_PREDICTED, corner="tt_27",
+                handover=HANDOVER_PREDICTED):
+    design = {f"ht_tail_{loop}": {"amp_fingers": 4, "mim_units": 1,
+                                  "predictions": {corner: predictions[loop]},
+                                  "loop_predictions": {corner: loop_predictions[loop]}}
+              for loop in ("n", "p")}
+    design["ht_bias"] = {"predictions": {corner: handover}}
+    return design
 
 
 def fake_simulator(figures, calls=None):
@@ -128,15 +135,37 @@ def test_compare_ratio(sign):
     assert inside.passed
 
 
+# differences in degrees and in volts, each just past and just inside its tolerance
 @pytest.mark.parametrize("sign", [1, -1])
-def test_compare_deg(sign):
-    measured = 60.0
-    outside = check.compare("pm", measured + sign * 10.05, measured, "deg", 10.0)
-    inside = check.compare("pm", measured + sign * 9.95, measured, "deg", 10.0)
-    print(f"phase errors {outside.error:+.2f} and {inside.error:+.2f} deg")
-    assert outside.error == pytest.approx(sign * 10.05, abs=1e-9)
+@pytest.mark.parametrize("kind, figure, measured, tolerance, unit", [
+    ("deg", "pm", 60.0, 10.0, "deg"),
+    ("volts", "vsw", 0.431, 0.01, "V"),
+])
+def test_compare_difference(sign, kind, figure, measured, tolerance, unit):
+    past, within = sign * tolerance * 1.005, sign * tolerance * 0.995
+    outside = check.compare(figure, measured + past, measured, kind, tolerance)
+    inside = check.compare(figure, measured + within, measured, kind, tolerance)
+    print(f"{figure} errors {outside.error:+.5g} and {inside.error:+.5g} {outside.unit}")
+    assert outside.error == pytest.approx(past, abs=1e-12) and outside.unit == unit
     assert not outside.passed
     assert inside.passed
+
+
+def test_run_swapped_share():
+    # the N pair's part in place of the fading pair's is about 64 times the share
+    measured = measured_with("handover", "share_06", 1 - MEASURED["handover"]["share_06"])
+    results = check.run(design_with(), "tt_27", fake_simulator(measured))
+    failed = [result.figure for result in results if not result.passed]
+    print(f"failed: {failed}")
+    assert failed == ["share_06"]
+
+
+def test_run_without_handover_predictions():
+    design = design_with()
+    del design["ht_bias"]
+    with pytest.raises(CheckError, match="no handover predictions at tt_27"):
+        check.run(design, "tt_27", fake_simulator(MEASURED))
+    print("record without the handover refused")
 
 
 def test_compare_db_refuses_non_positive():
@@ -161,7 +190,8 @@ def test_run_within_tolerance():
         print(f"{result.figure}: predicted {result.predicted:.4g}, error {result.error:+.3g} "
               f"{result.unit}")
     assert [result.figure for result in results] == (
-        [f"{figure}_n" for figure, *_ in check.CHECKS] + [f"{figure}_p" for figure, *_ in check.CHECKS])
+        [f"{figure}_n" for figure, *_ in check.CHECKS] + [f"{figure}_p" for figure, *_ in check.CHECKS]
+        + [figure for figure, *_ in check.HANDOVER])
     assert all(result.passed for result in results)
 
     # check each loop's own predictions, from the table of each bench
@@ -172,7 +202,7 @@ def test_run_within_tolerance():
     assert found["phase_1hz_n"] == 180.0
 
     # check each bench ran once
-    assert sorted(calls) == [("tail", "tt_27"), ("tailloop", "tt_27")]
+    assert sorted(calls) == [("handover", "tt_27"), ("tail", "tt_27"), ("tailloop", "tt_27")]
 
 
 def test_run_rof_without_loop_factor():
@@ -193,6 +223,11 @@ def test_run_rof_without_loop_factor():
     ("tail", "itail_ratio_n", 2.0 * 1.0505, 2.0 * 1.0495),
     ("tailloop", "pm_p", LOOP_PREDICTED["p"]["pm"] + 10.05, LOOP_PREDICTED["p"]["pm"] + 9.95),
     ("tailloop", "phase_1hz_n", 180.0 - 10.05, 180.0 - 9.95),
+    ("handover", "vsw", HANDOVER_PREDICTED["vsw"] + 0.0101, HANDOVER_PREDICTED["vsw"] + 0.0099),
+    ("handover", "vcm_half", HANDOVER_PREDICTED["vcm_half"] - 0.0151,
+     HANDOVER_PREDICTED["vcm_half"] - 0.0149),
+    ("handover", "share_06", HANDOVER_PREDICTED["share_06"] * 1.2505,
+     HANDOVER_PREDICTED["share_06"] * 1.2495),
 ])
 def test_run_tolerance_edges(bench, name, outside, inside):
     for value, passes in ((outside, False), (inside, True)):
@@ -234,7 +269,7 @@ UNMEASURED = ("row tail_loop_pm, not measured: the row is about haytail_ota, and
 
 def test_summary_with_row_inputs():
     text = "tailloop tt_27 vcm=0.9: pm=60.386..67.281, pm_n=60.386, pm_p=67.281\n" + UNMEASURED
-    figures = check.parse_summary(text, "tailloop", "tt_27")
+    figures = check.parse_summary(text, "tailloop", "tt_27", "vcm=0.9")
     print(f"parsed {figures}")
     assert figures["pm_n"] == 60.386 and figures["pm_p"] == 67.281
 
@@ -242,13 +277,42 @@ def test_summary_with_row_inputs():
 def test_pending_row_excuses_only_itself():
     pending = {"haytail_ota:spec:tail_loop_pm", "haytail:design"}
     text = "tailloop tt_27 vcm=0.9: pm_n=60.4\n" + UNMEASURED
-    assert check.only_pending_rows(text, pending)
+    assert check.excused_rows(text, pending)
 
     # check a row that is not pending, another failure, or no row at all is not excused
-    assert not check.only_pending_rows(text, {"haytail:design"})
-    assert not check.only_pending_rows(text + "\nrow cmrr, failed at tt_27", pending)
-    assert not check.only_pending_rows("tailloop tt_27: ngspice: Error: no such vector", pending)
+    assert not check.excused_rows(text, {"haytail:design"})
+    assert not check.excused_rows(text + "\nrow cmrr, failed at tt_27", pending)
+    assert not check.excused_rows("tailloop tt_27: ngspice: Error: no such vector", pending)
     print("only a pending row of the block excuses a non-zero exit")
+
+
+MET = "row tail_loop_pm_06, met on the schematic: 54.7413 deg (at least 45) at tt_27 vcm=0.6"
+MISSED = ("row share_06, missed on the schematic: 0.1344994 (at most 0.05) at fs_m40; "
+          "15 values from 0.0021727 to 0.1345, 4 outside")
+
+
+def test_met_rows_and_pending_misses_are_excused():
+    pending = {"haytail_ota:spec:tail_loop_pm", "haytail_ota:spec:share_06"}
+    text = "\n".join(["tailloop tt_27 vcm=0.9: pm_n=60.4", UNMEASURED, MET, MISSED])
+    assert check.excused_rows(text, pending)
+
+    # a miss that is not pending, or a row line that cannot be read, is not
+    assert not check.excused_rows(text, {"haytail_ota:spec:tail_loop_pm"})
+    assert not check.excused_rows(MET + "\nrow share_06 missed", pending)
+    print("met rows and pending misses excused, an unlisted miss not")
+
+
+def test_summary_read_at_the_rows_inputs():
+    text = "\n".join(["tailloop tt_27 vcm=0.9: pm_n=60.6, pm_p=57.99",
+                      "tailloop tt_27 vcm=0.6: pm_n=60, pm_p=54.74",
+                      "tailloop tt_27 half=1: vcm_half=0.42593, pm_n=73.88, pm_p=55.02"])
+    assert check.parse_summary(text, "tailloop", "tt_27", "vcm=0.9")["pm_p"] == 57.99
+    assert check.parse_summary(text, "tailloop", "tt_27", "half=1")["pm_n"] == 73.88
+    with pytest.raises(CheckError, match="at tt_27 vcm=1.2"):
+        check.parse_summary(text, "tailloop", "tt_27", "vcm=1.2")
+    with pytest.raises(CheckError, match="no figures of bench tailloop at tt_27 in"):
+        check.parse_summary(text, "tailloop", "tt_27")
+    print("each row's inputs pick their own line")
 
 
 def test_pending_file_read(tmp_path):

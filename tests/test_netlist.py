@@ -98,10 +98,12 @@ def test_rails_and_pins():
         netlist.rail({"device": "nokit_nfet", "l": 1.0})
 
 
-@pytest.mark.parametrize("cell", ["ht_tail_n", "ht_tail_p", "ht_fold"])
-def test_committed_tail_and_fold_are_rendered(cell, design):
+@pytest.mark.parametrize("cell", ["ht_tail_n", "ht_tail_p", "ht_fold", "ht_bias"])
+def test_committed_tail_fold_and_bias_are_rendered(cell, design):
     if cell == "ht_fold":
         text = netlist.render_fold(design, TEMPLATES)
+    elif cell == "ht_bias":
+        text = netlist.render_bias(design, TEMPLATES)
     else:
         text = netlist.render_tail(cell[-1], design, TEMPLATES)
     print(f"{cell}: {len(text.splitlines())} lines rendered from {DESIGN}")
@@ -139,6 +141,24 @@ def test_tail_devices_sit_on_their_rails(polarity, ms_rail, design):
     assert {group: counts.get(group) for group in expected} == expected
 
 
+def test_replica_is_the_pairs_unit_on_a_copy_of_ms(design, record):
+    devices, _ = _tail_lines((ROOT / "cells" / "ht_bias.spice").read_text())
+    replica = design["ht_bias"]["replica"]
+    pair = record["ht_pair_n"]
+    ms = design["ht_tail_n"]["devices"]["ms"]
+    rows = {}
+    for name, drain, gate, source, body, model, width, length in devices:
+        rows.setdefault(name.rsplit("_", 1)[0], []).append((drain, gate, source, body, model,
+                                                            float(width), float(length)))
+    print(f"ht_bias: {({group: len(lines) for group, lines in rows.items()})}")
+
+    # the diode sits on the copy of Ms, whose gate is on VDD
+    assert set(rows["MRS"]) == {("R", "VDD", "VSS", "VSS", ms["device"], 5.0, ms["l"])}
+    assert set(rows["MRP"]) == {("VSW", "VSW", "R", "VSS", pair["device"], pair["finger_w"],
+                                 pair["l"])}
+    assert len(rows["MRP"]) == replica["pair"]["fingers"]
+
+
 def test_positive_tail_loop_is_not_rendered():
     # give the P loop the N loop's amplifier and k Iref types
     loop = tail.load_config("p")
@@ -151,7 +171,7 @@ def test_positive_tail_loop_is_not_rendered():
     print(f"positive P loop refused: {error.value}")
 
 
-@pytest.mark.parametrize("bench", ["tail.sp", "tailloop.sp"])
+@pytest.mark.parametrize("bench", ["tail.sp", "tailloop.sp", "handover.sp"])
 def test_bench_references_are_the_sized_ib_devices(bench):
     design_path = ROOT / "build" / "design.json"
     if not design_path.is_file():

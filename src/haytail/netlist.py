@@ -68,6 +68,12 @@ def render_fold(design, templates, width=5.0):
         d=design["ht_fold"]["devices"], width=_um(width), um=_um)
 
 
+def render_bias(design, templates, width=5.0):
+    """Netlist of the bias cell as far as it is built: the switch-gate replica."""
+    return _environment_with_rails(templates).get_template("ht_bias.spice.j2").render(
+        r=design["ht_bias"]["replica"], width=_um(width), um=_um)
+
+
 def _environment_with_rails(templates):
     env = environment(templates)
     env.globals.update(rail=rail, cascode_pin=cascode_pin, bias_pin=bias_pin)
@@ -96,6 +102,7 @@ def main(argv=None):
     rendered = {f"ht_tail_{polarity}": render_tail(polarity, design, templates)
                 for polarity in ("n", "p")}
     rendered["ht_fold"] = render_fold(design, templates)
+    rendered["ht_bias"] = render_bias(design, templates)
     for cell, text in rendered.items():
         path = Path(args.out) / f"{cell}.spice"
         path.write_text(text)

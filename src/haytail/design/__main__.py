@@ -5,7 +5,7 @@ import json
 import tomllib
 from pathlib import Path
 
-from haytail.design import fold, mismatch, tail
+from haytail.design import fold, handover, mismatch, tail
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -76,6 +76,43 @@ def fold_report(result, config):
     return lines + [""]
 
 
+def handover_report(result, config):
+    """Gate node, exits and the handover point at every corner, and the width study."""
+    h = config["handover"]
+    lines = [
+        "## Handover",
+        "",
+        f"Both switch gates sit on the replica's node: {result['replica_fingers']} finger(s) of the "
+        f"N pair's unit carrying {config['replica']['irep'] * 1e6:g} uA, diode-connected on a copy of "
+        "Ms whose gate is on VDD. The N exit is the common mode at which a pair half carries its "
+        "current with its source on VSS, and the P exit the same from VDD. The share is the fading "
+        f"pair's part of Gm at VCM {h['vcm']:g} V, f the N pair's part.",
+        "",
+        "| corner | N exit (V) | gate node (V) | margin (mV) | P exit (V) | room below P exit (V) "
+        "| handover centre (V) | share | df/dVCM (1/V) | N tail held at the sweep's foot |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for corner, p in result["predictions"].items():
+        centre = "none" if p["vcm_half"] is None else f"{p['vcm_half']:.3f}"
+        lines.append(
+            f"| {corner} | {p['n_exit']:.3f} | {p['vsw']:.3f} | {p['margin'] * 1e3:.1f} | "
+            f"{p['p_exit']:.3f} | {p['p_room']:.3f} | {centre} | {p['share_06']:.4f} | "
+            f"{p['dfdv_06']:.3f} | {p['n_supply'] * 100:.1f} % |")
+    lines += ["", "Widths of the N pair tried, each with its own replica:", "",
+              "| fingers of 5/1 | replica fingers | worst share | at | N loop rule |",
+              "| --- | --- | --- | --- | --- |"]
+    for fingers, entry in result["study"].items():
+        loop = {None: "not run", True: "accepts", False: "refuses"}[entry["loop"]]
+        lines.append(f"| {fingers} | {entry['replica_fingers']} | {entry['worst_share']:.4f} | "
+                     f"{entry['worst_corner']} | {loop} |")
+    missed = [corner for corner, p in result["predictions"].items() if p["share_06"] > h["max_share"]]
+    verdict = (f"misses it at {', '.join(missed)}" if missed else "meets it at every corner")
+    lines += ["", "The loop rule is run only on the narrowest width that meets the share, since a "
+              "wider pair lowers the tail pole further. The drawn width of "
+              f"{result['pair_fingers']} fingers {verdict}.", ""]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m haytail.design",
                                      description="size the fold mirrors and both tail loops")
@@ -117,6 +154,39 @@ def main(argv=None):
                   f"{terms['copy'] * 100:.2f} %, IB sink {terms['sink'] * 100:.2f} %, amplifier "
                   f"diode and partner {terms['amplifier'] * 100:.2f} %, k Iref device and its "
                   f"reference {terms['k_iref'] * 100:.2f} %).", ""]
+
+    # the handover, once both loops are sized
+    loops = {polarity: tail.assemble(tail.load_config(polarity), fold_config, fold_result)
+             for polarity in ("n", "p")}
+    config = handover.load_config()
+
+    def loop_accepts(fingers):
+        widened = dict(record, ht_pair_n=dict(record["ht_pair_n"], fingers=fingers))
+        try:
+            tail.size(loops["n"], widened, tables)
+        except ValueError:
+            return False
+        return True
+
+    result = handover.size(tables, loops, record, config, loop_accepts)
+    if result["pair_fingers"] != result["drawn_fingers"]:
+        raise SystemExit(f"design: the handover takes an N pair of {result['pair_fingers']} fingers, "
+                         f"but sizing/hand.toml draws {result['drawn_fingers']}; widen the record "
+                         "and redraw the pair")
+    ms = loops["n"]["devices"]["ms"]
+    pair = record["ht_pair_n"]
+    design["ht_bias"] = {
+        "replica": {
+            "irep": config["replica"]["irep"],
+            "ms": {"device": ms["device"], "l": ms["l"], "fingers": config["replica"]["ms_fingers"]},
+            "pair": {"device": pair["device"], "l": pair["l"], "fingers": result["replica_fingers"]},
+        },
+        "handover": config["handover"], "met": result["met"], "predictions": result["predictions"],
+        "width_study": {str(fingers): {key: entry[key] for key in
+                                       ("replica_fingers", "worst_share", "worst_corner", "loop")}
+                        for fingers, entry in result["study"].items()},
+    }
+    lines += handover_report(result, config)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

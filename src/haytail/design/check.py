@@ -28,6 +28,19 @@ LOOPS = ("n", "p")
 PREDICTED = {"rof": "rof", "a": "a", "itail_ratio": "itail_ratio", "flat": "flatness",
              "pm": "pm", "phase_1hz": "phase_1hz"}
 
+# handover figures, held against the handover bench: figure, comparison, tolerance
+HANDOVER = [
+    ("vsw", "volts", 0.01),
+    ("n_exit", "volts", 0.03),
+    ("p_exit", "volts", 0.03),
+    ("vcm_half", "volts", 0.015),
+    ("share_06", "ratio", 0.25),
+    ("dfdv_06", "ratio", 0.25),
+]
+
+# inputs of the row that a bench is read at; benches without rows print none
+WHERE = {"tailloop": "vcm=0.9"}
+
 # figures that miss and are listed rather than failing, with the reason
 KNOWN_MISSES = {
     "flat_p": "the P pair's gate-dependent drain leakage into its n-well (GIDL) adds a common-mode "
@@ -36,9 +49,10 @@ KNOWN_MISSES = {
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?")
-UNMEASURED = re.compile(rf"^row (?P<row>\w+), not measured: the row is about {BLOCK}, ")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+):")
 # a bench whose row sets inputs prints them after the corner, as in "tailloop tt_27 vcm=0.9:"
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: [\w.]+=[\w.+-]+)*: (?P<figures>.+)$")
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<where>(?: [\w.]+=[\w.+-]+)*): "
+                     r"(?P<figures>.+)$")
 
 
 class CheckError(RuntimeError):
@@ -59,15 +73,17 @@ class Result:
         return abs(self.error) <= self.tolerance
 
 
-def parse_summary(text, bench, corner):
-    """Figures of one bench at one corner from what `signoff sim` prints."""
+def parse_summary(text, bench, corner, where=""):
+    """Figures of one bench at one corner, and at one row's inputs, from `signoff sim`."""
     found = None
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
-        if match and match["bench"] == bench and match["corner"] == corner:
+        if (match and match["bench"] == bench and match["corner"] == corner
+                and match["where"].strip() == where):
             found = match["figures"]
     if found is None:
-        raise CheckError(f"no figures of bench {bench} at {corner} in the simulator's output")
+        at = f" {where}" if where else ""
+        raise CheckError(f"no figures of bench {bench} at {corner}{at} in the simulator's output")
     figures = {}
     for field in found.split(", "):
         name, sep, value = field.partition("=")
@@ -95,6 +111,8 @@ def compare(figure, predicted, measured, kind, tolerance):
         return Result(figure, predicted, measured, measured / predicted - 1, "", tolerance)
     if kind == "deg":
         return Result(figure, predicted, measured, predicted - measured, "deg", tolerance)
+    if kind == "volts":
+        return Result(figure, predicted, measured, predicted - measured, "V", tolerance)
     raise ValueError(f"unknown comparison {kind!r}")
 
 
@@ -106,24 +124,29 @@ def simulate(bench, corner):
         result = subprocess.run(command, capture_output=True, text=True, timeout=900)
     except FileNotFoundError:
         raise CheckError("signoff is not on PATH") from None
-    if result.returncode != 0 and not only_pending_rows(result.stdout, read_pending()):
+    if result.returncode != 0 and not excused_rows(result.stdout, read_pending()):
         raise CheckError(f"signoff sim {bench} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return parse_summary(result.stdout, bench, corner)
+    return parse_summary(result.stdout, bench, corner, WHERE.get(bench, ""))
 
 
-def only_pending_rows(text, pending):
-    """True when every row that signoff sim names as failed is pending for the block.
+def excused_rows(text, pending):
+    """True when every row that signoff sim names is met, or pending for the block.
 
     The tailloop bench runs on the tail and fold cells, but the specification's
     tail_loop_pm row is about the whole block, so signoff sim exits 1 with that row
-    not measured. Any other failure, or none named, is not excused.
+    not measured; a listed miss such as share_06 does the same. A row that is not met
+    and not pending, a line that cannot be read, or a failure with no row named is not
+    excused.
     """
     named = [line for line in text.splitlines() if line.startswith("row ")]
     if not named:
         return False
     for line in named:
-        match = UNMEASURED.match(line)
-        if match is None or f"{BLOCK}:spec:{match['row']}" not in pending:
+        match = ROW.match(line)
+        if match is None:
+            return False
+        met = match["status"] in ("met", "met on the schematic")
+        if not met and f"{BLOCK}:spec:{match['row']}" not in pending:
             return False
     return True
 
@@ -152,8 +175,20 @@ def predicted(design, loop, figure, corner):
     return values[PREDICTED[figure]]
 
 
+def handover_predicted(design, figure, corner):
+    """One handover figure predicted at one corner."""
+    try:
+        values = design["ht_bias"]["predictions"][corner]
+    except KeyError:
+        raise CheckError(f"the sizing record has no handover predictions at {corner}") from None
+    value = values.get(figure)
+    if value is None:
+        raise CheckError(f"the sizing record has no handover figure {figure} at {corner}")
+    return value
+
+
 def run(design, corner, simulator=simulate):
-    """Every check of both loops at one corner; returns the results, N first."""
+    """Every check of both loops, then the handover, at one corner; N first."""
     measured = {}
     results = []
     for loop in LOOPS:
@@ -168,6 +203,15 @@ def run(design, corner, simulator=simulate):
                 raise CheckError(f"bench {bench} printed {name} more than once")
             results.append(compare(name, predicted(design, loop, figure, corner), value, kind,
                                    tolerance))
+    measured["handover"] = simulator("handover", corner)
+    for figure, kind, tolerance in HANDOVER:
+        value = measured["handover"].get(figure)
+        if value is None:
+            raise CheckError(f"bench handover printed no {figure}")
+        if isinstance(value, tuple):
+            raise CheckError(f"bench handover printed {figure} more than once")
+        results.append(compare(figure, handover_predicted(design, figure, corner), value, kind,
+                               tolerance))
     return results
 
 

@@ -95,6 +95,23 @@ def sensed_mirror(table, temp, mirror, cascode, current, ib, gate):
     return point, cascode_point, drain
 
 
+def rail_distance(loop):
+    """Voltage from Ms's own rail: VSS for the N loop, VDD for the P loop."""
+    vdd = loop["bias"]["vdd"]
+    return (lambda v: v) if loop["polarity"] == "n" else (lambda v: vdd - v)
+
+
+def pair_drain(table, temp, loop):
+    """The sensed mirror device, its cascode, and the pair drains' voltage from Ms's rail."""
+    b = loop["bias"]
+    d = loop["devices"]
+    i_half = eq.tail_current(b["iref"]) / 2
+    fold_gate = b["vdd"] - rail_distance(loop)(b["vcas_fold"])
+    mirror, cascode, drain = sensed_mirror(table, temp, d["mirror"], d["cascode"], i_half + b["ib"],
+                                           b["ib"], fold_gate)
+    return mirror, cascode, b["vdd"] - drain
+
+
 def tail_node(table, pair, temp, current, gate, drain, start=0.3):
     """Source node of a conducting pair half, from its own rail, with the body effect."""
     node = start
@@ -114,7 +131,7 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias"):
     b = loop["bias"]
     d = loop["devices"]
     vdd, iref, ib = b["vdd"], b["iref"], b["ib"]
-    near = (lambda v: v) if loop["polarity"] == "n" else (lambda v: vdd - v)
+    near = rail_distance(loop)
     vcm, vsw = near(loop[point]["vcm"]), near(loop[point]["vsw"])
     fold_gate = vdd - near(b["vcas_fold"])
     sink_gate = near(b["vcas_sink"])
@@ -123,9 +140,7 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias"):
     i_k = iref / amp_fingers
 
     # sensed mirror and its cascode fix the pair drains
-    mirror, cascode, drain = sensed_mirror(table, temp, d["mirror"], d["cascode"], i_half + ib, ib,
-                                           fold_gate)
-    v_dp = vdd - drain
+    mirror, cascode, v_dp = pair_drain(table, temp, loop)
 
     # tail node: the pair halves or the switch halves, whichever gate sits further from the rail
     gate, other = max(vcm, vsw), min(vcm, vsw)

@@ -63,7 +63,7 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the summing stage's mirrors and both tail loops, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the summing stage's mirrors, both tail loops and the handover, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
 
 | target | does |
 | --- | --- |
@@ -72,8 +72,8 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail and tailloop benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; tailloop runs through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while its row waits for the whole block |
-| `make prediction-test` | both tails' predictions against ngspice at tt_27 |
+| `make sim` | the tail, tailloop and handover benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; tailloop and handover run through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while a row waits for the whole block or stands as a listed miss |
+| `make prediction-test` | both tails' and the handover's predictions against ngspice at tt_27 |
 | `make mismatch-check` | each chosen mirror and IB sink against a 40-sample Monte Carlo of its pair |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
 | `make pair-report` | `reports/pair_symmetry.md` from the last `make signoff`, with its hand check |
@@ -129,17 +129,20 @@ The summing stage's mirrors are sized first (`sizing/fold.toml`, `haytail.design
 
 Both tail loops are then sized by the same code from one sizing file each (`sizing/tail_n.toml`, `sizing/tail_p.toml`), which fixes the device lengths and finger counts, the bias and the search; the P loop is the N loop's circuit in the other polarity, and the code works in voltages taken from the rail of Ms. For each candidate, the loop predicts the operating point, A = gMs (ro1 || roM2), the loop gain T = beta k A with beta = 1/2, the dominant pole at the gate of Ms and the poles at the tail node, the fold node, the mirror gate, the copy and the amplifier's input, at all 15 corners. It takes the first candidate, in order of MIM area and then of k, whose non-dominant poles add at most 40 deg of lag at the crossover and whose loop gain at 10 kHz is at least 50 at every corner, at the tailloop bench's inputs. A loop whose amplifier would pull the gate of Ms the way that raises the tail is refused by the sizing and by the netlist. Rof is predicted as Rf + (1 + beta k A) ro, because the loop gain that multiplies ro is beta k A. The loop holds Itail = 2 Iref, because the 1:1 copy reads one half of the tail; the requirements word this as Iref at twice the tail, which a 1:1 copy of one half cannot give.
 
-`make prediction-test` runs the tail and tailloop benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
+The handover is sized last (`sizing/handover.toml`, `haytail.design.handover`). Both switch gates sit on one node from a replica in `ht_bias`: fingers of the N pair's unit, diode-connected, carrying 0.1 uA on a copy of Ms whose gate is on VDD, so that the node follows the N pair's exit over the corners. The sizing predicts from the tables, VSB included, each pair's exit (the common mode at which a pair half carries its current with its source on its rail), the gate node, and at VCM 0.6 V the split of each side's current between its pair half and its switch half, from which come the fading pair's share of Gm, df/dVCM and the handover's centre. It takes the replica with the fewest fingers' worth of margin that keeps the gate node at least 10 mV above the N exit at every corner. It then tries wider N pairs, each with its own replica, and takes the narrowest that keeps the share at 5 % at every corner if the N loop's sizing rule still finds a candidate for it. Otherwise the drawn width stays. The gm/ID tables are swept to VSB 0.9 V for this, because the P pair's source sits up to 0.65 V from VDD at 0.6 V.
+
+`make prediction-test` runs the tail, tailloop and handover benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
 
 ## Benches
 
 | bench | prints |
 | --- | --- |
 | `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other loop's Iref at zero and its compliance edge (N below 0.9 V, P above 0.5 V), and the start-up of both loops (N figures first, suffixes `_n` and `_p`) |
-| `benches/tailloop.sp` (tailloop) | both pairs at VCM 0.9 V with both switch gates on one node at 0.5 V; each loop broken in turn at its tail node by two injections: `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/tailloop.sp` (tailloop) | both pairs on one VCM (0.9 V unless a row sets `vcm`) with both switch gates on the replica's node; with `half=1` it first finds the handover's centre by a VCM ramp with 1 mV of differential input and prints it as `vcm_half`. Each loop is broken in turn at its tail node by two injections: `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/handover.sp` (handover) | both pairs, both loops and the summing stage with both switch gates on the replica's node, VCM ramped from 0.2 to 1.3 V at 0.1 V/ms: the gate node `vsw`, each tail's worst deviation from its 0.9 V value from 0.3 to 1.3 V (`dev_n`, `dev_p`), each pair's Gm for 1 mV of input less the zero-input drain difference, `gm_spread` within 0.6 to 1.2 V, `vcm_half`, `share_06`, `dfdv_06`, the allowed abs(Vos_n − Vos_p) = 5e-5 / dfdv_06 (`vos_allowed`), and with both switches off each pair's exit, where its tail leaves 1 % of its value at 0.9 V (N) or 0.5 V (P) (`n_exit`, `p_exit`) |
 | `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
-The tailloop bench runs on the tail and fold cells; the specification's tail_loop_pm row is about the whole block, so it stays pending until the bench runs on `haytail_ota`. `reports/tail_n.md` and `reports/tail_p.md` give both loops at every corner.
+The tailloop bench runs on the tail, fold and bias cells; the specification's tail_loop_pm row is about the whole block, so it stays pending until the bench runs on `haytail_ota`. The project's own rows `share_06` (at most 0.05) and `gm_spread` (at most 1.25) on the handover bench, and `tail_loop_pm_06` and `tail_loop_pm_half` (at least 45 deg) on the tailloop bench at VCM 0.6 V and at the handover's centre, hold ht_bias, whose layout is not drawn, so they are judged on the schematics. The handover bench ramps VCM instead of sweeping it, because a DC sweep needs gmin stepping at every point in the simulator's HSPICE mode, about 0.5 s a point here. The ramp takes 10 ms a volt against loops that settle in about a microsecond, and at fs, −40 C and VCM 0.9 V it gave the N tail within 1e-6 of the DC operating point. `reports/tail_n.md` and `reports/tail_p.md` give both loops at every corner.
 
 ## Documents
 
@@ -151,3 +154,4 @@ The tailloop bench runs on the tail and fold cells; the specification's tail_loo
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
 | `reports/predictions.md` | the summing stage's mirrors and both tails' predicted figures at every corner |
 | `reports/tail_n.md`, `reports/tail_p.md` | each tail loop measured at every corner, the floating IB's headroom and the tails' spread under mismatch |
+| `reports/exit_band.md` | the handover at every corner: exits, gate node, share and slope at 0.6 V, Gm spread, tail flatness and both loops' margins at the handover, with the predictions and the attempts on the share |

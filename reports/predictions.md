@@ -130,3 +130,38 @@ Candidates tried, in order:
 | 1/4 | 1 | 39.7 | ss_m40 | 76 | fs_85 |
 
 Predicted sigma of Itail over mismatch at tt 27 C: 7.20 % (copy 5.43 %, IB sink 2.69 %, amplifier diode and partner 3.65 %, k Iref device and its reference 1.35 %).
+
+## Handover
+
+Both switch gates sit on the replica's node: 3 finger(s) of the N pair's unit carrying 0.1 uA, diode-connected on a copy of Ms whose gate is on VDD. The N exit is the common mode at which a pair half carries its current with its source on VSS, and the P exit the same from VDD. The share is the fading pair's part of Gm at VCM 0.6 V, f the N pair's part.
+
+| corner | N exit (V) | gate node (V) | margin (mV) | P exit (V) | room below P exit (V) | handover centre (V) | share | df/dVCM (1/V) | N tail held at the sweep's foot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_27 | 0.412 | 0.431 | 18.8 | 1.024 | 0.593 | 0.424 | 0.0154 | 0.427 | 100.0 % |
+| tt_m40 | 0.488 | 0.505 | 16.5 | 0.873 | 0.368 | 0.490 | 0.0747 | 1.544 | 100.0 % |
+| tt_85 | 0.347 | 0.367 | 20.9 | 1.141 | 0.773 | 0.366 | 0.0044 | 0.114 | 100.0 % |
+| ss_27 | 0.429 | 0.447 | 18.8 | 1.011 | 0.563 | 0.440 | 0.0240 | 0.637 | 100.0 % |
+| ss_m40 | 0.504 | 0.521 | 16.5 | 0.860 | 0.339 | 0.507 | 0.1031 | 1.972 | 100.0 % |
+| ss_85 | 0.363 | 0.384 | 20.9 | 1.128 | 0.744 | 0.383 | 0.0068 | 0.175 | 100.0 % |
+| ff_27 | 0.396 | 0.415 | 18.8 | 1.037 | 0.622 | 0.408 | 0.0097 | 0.278 | 100.0 % |
+| ff_m40 | 0.472 | 0.488 | 16.5 | 0.886 | 0.397 | 0.474 | 0.0527 | 1.172 | 100.0 % |
+| ff_85 | 0.330 | 0.351 | 20.9 | 1.154 | 0.803 | 0.350 | 0.0029 | 0.075 | 100.0 % |
+| sf_27 | 0.383 | 0.402 | 19.4 | 0.980 | 0.578 | 0.395 | 0.0068 | 0.199 | 100.0 % |
+| sf_m40 | 0.459 | 0.476 | 17.1 | 0.829 | 0.353 | 0.462 | 0.0398 | 0.937 | 100.0 % |
+| sf_85 | 0.317 | 0.338 | 21.5 | 1.097 | 0.758 | 0.338 | 0.0021 | 0.054 | 100.0 % |
+| fs_27 | 0.442 | 0.460 | 18.2 | 1.067 | 0.608 | 0.453 | 0.0331 | 0.846 | 100.0 % |
+| fs_m40 | 0.517 | 0.533 | 16.0 | 0.917 | 0.383 | 0.519 | 0.1302 | 2.383 | 100.0 % |
+| fs_85 | 0.376 | 0.396 | 20.3 | 1.185 | 0.788 | 0.395 | 0.0092 | 0.236 | 100.0 % |
+
+Widths of the N pair tried, each with its own replica:
+
+| fingers of 5/1 | replica fingers | worst share | at | N loop rule |
+| --- | --- | --- | --- | --- |
+| 16 | 3 | 0.1302 | fs_m40 | not run |
+| 32 | 6 | 0.0843 | fs_m40 | not run |
+| 48 | 8 | 0.0696 | fs_m40 | not run |
+| 64 | 12 | 0.0533 | fs_m40 | not run |
+| 96 | 16 | 0.0436 | fs_m40 | refuses |
+| 128 | 24 | 0.0327 | fs_m40 | not run |
+
+The loop rule is run only on the narrowest width that meets the share, since a wider pair lowers the tail pole further. The drawn width of 16 fingers misses it at tt_m40, ss_m40, ff_m40, fs_m40.

@@ -13,7 +13,7 @@ signoff sim signoff/haytail_ota.toml tail --schematic
 signoff sim signoff/haytail_ota.toml tailloop --schematic
 ```
 
-The runs were made with ngspice 45 on the sources of the commit that added the P tail report. The tail bench holds the N pair's inputs at 0.9 V with its switch gate at 0 V (off), and the P pair's inputs at 0.5 V, so both loops are closed. The tailloop bench holds both pairs at VCM 0.9 V with both switch gates at 0.5 V, which the N pair outruns. Iref and IB are 0.4 uA from ideal sources, and the cascode gates sit at 0.55 V (P) and 0.75 V (N).
+The runs were made with ngspice 45 on the sources of the commit that added the P tail report. The tail bench holds the N pair's inputs at 0.9 V with its switch gate at 0 V (off), and the P pair's inputs at 0.5 V, so both loops are closed. The tailloop bench holds both pairs at VCM 0.9 V with both switch gates at 0.5 V, which the N pair outruns. Iref and IB are 0.4 uA from ideal sources, and the cascode gates sit at 0.55 V (P) and 0.75 V (N). Since the handover was built, the tailloop bench takes both switch gates from the replica in `ht_bias` (0.34 to 0.53 V over the corners); at VCM 0.9 V the margins are then 58.7 to 62.5 deg (N) and 53.2 to 60.0 deg (P), in the runs of the exit band report.
 
 | corner | Itail (uA) | Itail/Iref | A | Rof (GOhm) | dItail/Itail per V of VCM (1/kV) | lowest VCM (V) | start-up (us) | loop crossover (MHz) | margin (deg) | T at 10 kHz (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

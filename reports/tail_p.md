@@ -11,7 +11,7 @@ signoff sim signoff/haytail_ota.toml tail --schematic
 signoff sim signoff/haytail_ota.toml tailloop --schematic
 ```
 
-The runs were made with ngspice 45 on the sources of the commit that added this report. The tail bench holds the P pair's inputs at 0.5 V with its switch gate at 1.8 V (off), and the N pair's inputs at 0.9 V, so both loops are closed. The tailloop bench holds both pairs at VCM 0.9 V with both switch gates on one node at 0.5 V, where the P switch carries the P tail and the P pair is off. Iref and IB are 0.4 uA from ideal sources and the cascode gates sit at 0.55 V (P) and 0.75 V (N).
+The runs were made with ngspice 45 on the sources of the commit that added this report. The tail bench holds the P pair's inputs at 0.5 V with its switch gate at 1.8 V (off), and the N pair's inputs at 0.9 V, so both loops are closed. The tailloop bench holds both pairs at VCM 0.9 V with both switch gates on one node at 0.5 V, where the P switch carries the P tail and the P pair is off. Iref and IB are 0.4 uA from ideal sources and the cascode gates sit at 0.55 V (P) and 0.75 V (N). Since the handover was built, the tailloop bench takes both switch gates from the replica in `ht_bias` (0.34 to 0.53 V over the corners); at VCM 0.9 V the margins are then 58.7 to 62.5 deg (N) and 53.2 to 60.0 deg (P), in the runs of the exit band report.
 
 | corner | Itail (uA) | Itail/Iref | A | Rof (GOhm) | dItail/Itail per V of VCM (1/kV) | highest VCM (V) | start-up (us) | loop crossover (MHz) | margin (deg) | T at 10 kHz (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -39,7 +39,7 @@ The margin and the 10 kHz gain are measured at the tailloop bench's inputs, wher
 
 ## Compliance
 
-The highest VCM column is where the P tail falls 5 % below its value at VCM 0.5 V, with the P switch held off and the N loop turned off (its Iref at zero). That is where Ms runs out of headroom and the loop clips, at 0.823 V (sf_m40) to 1.181 V (fs_85). At VCM 0.1 V and 0.6 V the P tail is within 0.12 % of its 0.5 V value at every corner. The P switch, once its gate comes from `ht_bias`, therefore has to take over below about 0.82 V cold. At sf_m40 this edge lies 0.12 V above the P pair's exit in the hand sizing (0.699 V with 0.1 V across Ms), as the N edges lie below theirs, and the cause was not examined. The slow-cold (ss_m40, fs_m40) and fast-hot (ff_85, sf_85) crossings are in the table. The supply is 1.8 V at every corner of the specification, so no low-supply crossing was run.
+The highest VCM column is where the P tail falls 5 % below its value at VCM 0.5 V, with the P switch held off and the N loop turned off (its Iref at zero). That is where Ms runs out of headroom and the loop clips, at 0.823 V (sf_m40) to 1.181 V (fs_85). At VCM 0.1 V and 0.6 V the P tail is within 0.12 % of its 0.5 V value at every corner. The P switch, once its gate comes from `ht_bias`, therefore has to take over below about 0.82 V cold. At sf_m40 this edge lies 0.12 V above the P pair's exit in the hand sizing (0.699 V with 0.1 V across Ms), as the N edges lie below theirs. The hand sizing left 0.1 V across Ms, but the loop drives the gate of Ms to the rail as the pair runs out of room, and Ms then carries the tail with a few millivolts across it. The edge is set by the pair's own gate voltage with its source nearly on the rail, which the exit band report predicts within 11 to 33 mV of the 1 % points at every corner. The slow-cold (ss_m40, fs_m40) and fast-hot (ff_85, sf_85) crossings are in the table. The supply is 1.8 V at every corner of the specification, so no low-supply crossing was run.
 
 ## Floating-IB headroom
 
