@@ -285,14 +285,13 @@ def test_tail_node_and_flatness_typical(typical_table, record, polarity, gate):
     assert prediction["flatness"] == pytest.approx(flatness, rel=1e-9)
 
 
-# On the tailloop bench both switch gates sit at 0.5 V and VCM at 0.9 V. From the rail of
-# Ms the N pair's gate is 0.9 V against its switch's 0.5 V, and the P switch's gate is
-# 1.3 V against its pair's 0.9 V.
+# With both switch gates at 0.5 V and VCM at 0.9 V, the N pair's gate is 0.9 V from the rail
+# of Ms against its switch's 0.5 V, and the P switch's gate is 1.3 V against its pair's 0.9 V.
 @pytest.mark.parametrize("polarity, on, off", [("n", 0.9, 0.5), ("p", 1.8 - 0.5, 1.8 - 0.9)])
 def test_loop_point_conducting_halves(typical_table, record, polarity, on, off):
     loop = assembled(polarity)
     pair = tail.pair_spec(record, loop["pair"]["record"])
-    prediction = tail.predict(typical_table, 27, loop, pair, 4, mim_units=1, point="loop")
+    prediction = tail.predict(typical_table, 27, loop, pair, 4, mim_units=1, point="loop", vsw=0.5)
     v_tail = prediction["v_tail"]
 
     # look up one half at 0.4 uA, at the node and drain the prediction gives
@@ -302,6 +301,14 @@ def test_loop_point_conducting_halves(typical_table, record, polarity, on, off):
           f"of Ms; {on:g} V less a half's {half.vgs:.4f} V gives {on - half.vgs:.4f} V")
     assert v_tail == pytest.approx(on - half.vgs, abs=1e-6)
     assert abs(v_tail - (off - half.vgs)) > 0.3
+
+
+def test_loop_point_needs_a_gate_node(typical_table, record):
+    loop = assembled("n")
+    pair = tail.pair_spec(record, loop["pair"]["record"])
+    with pytest.raises(tail.SizingError, match=r"\[loop\] has no vsw"):
+        tail.predict(typical_table, 27, loop, pair, 4, mim_units=1, point="loop")
+    print("a loop point without a gate node refused")
 
 
 # loop polarity
@@ -338,7 +345,7 @@ def test_loops_in_the_other_sense_are_positive():
 def test_size_refuses_positive_loop(record):
     loop = with_types(assembled("p"), "nfet_01v8", "pfet_01v8")
     with pytest.raises(tail.SizingError, match="positive feedback") as error:
-        tail.size(loop, record, {})
+        tail.size(loop, record, {}, {})
     print(f"positive P loop refused: {error.value}")
 
 

@@ -126,6 +126,8 @@ def fake_study(monkeypatch, shares):
     monkeypatch.setattr(handover, "worst_share", lambda tables, loops, pairs, config, replica:
                         ("fs_m40", shares[pairs["n"]["fingers"]]))
     monkeypatch.setattr(handover, "corners", lambda tables, loops, pairs, config, replica: {})
+    monkeypatch.setattr(handover, "gates", lambda tables, pairs, config, replica:
+                        {"replica": replica, "fingers": pairs["n"]["fingers"]})
 
 
 def record(drawn):
@@ -142,16 +144,18 @@ def test_narrowest_width_that_meets_is_taken(monkeypatch, widths):
     fake_study(monkeypatch, {16: 0.13, 32: 0.049, 64: 0.04, 96: 0.03})
     asked = []
     result = handover.size({}, {}, record(16), config(widths),
-                           lambda fingers: asked.append(fingers) or True)
+                           lambda fingers, gates: asked.append((fingers, gates)) or True)
     print(f"widths {widths}: took {result['pair_fingers']}, loop rule asked about {asked}")
     assert result["pair_fingers"] == 32 and result["met"]
-    assert asked == [32]
+
+    # the loop rule sees that width with that width's own replica
+    assert asked == [(32, {"replica": 4, "fingers": 32})]
 
 
 @pytest.mark.parametrize("widths", [[16, 32, 64, 96], [96, 64, 32, 16]])
 def test_refused_width_keeps_the_drawn_one(monkeypatch, widths):
     fake_study(monkeypatch, {16: 0.13, 32: 0.08, 64: 0.051, 96: 0.044})
-    result = handover.size({}, {}, record(16), config(widths), lambda fingers: False)
+    result = handover.size({}, {}, record(16), config(widths), lambda fingers, gates: False)
     print(f"widths {widths}: kept {result['pair_fingers']}, met {result['met']}")
     assert result["pair_fingers"] == 16 and not result["met"]
     assert result["study"][96]["loop"] is False
@@ -161,13 +165,13 @@ def test_refused_width_keeps_the_drawn_one(monkeypatch, widths):
 def test_limit_is_inclusive(monkeypatch):
     # a share exactly at the limit meets it, one just past it does not
     fake_study(monkeypatch, {16: 0.0501, 32: 0.05})
-    result = handover.size({}, {}, record(16), config([16, 32]), lambda fingers: True)
+    result = handover.size({}, {}, record(16), config([16, 32]), lambda fingers, gates: True)
     assert result["pair_fingers"] == 32
 
 
 def test_drawn_width_joins_the_study(monkeypatch):
     fake_study(monkeypatch, {24: 0.06, 32: 0.07})
-    result = handover.size({}, {}, record(24), config([32]), lambda fingers: True)
+    result = handover.size({}, {}, record(24), config([32]), lambda fingers, gates: True)
     print(f"study covers {sorted(result['study'])}")
     assert sorted(result["study"]) == [24, 32] and result["pair_fingers"] == 24
 

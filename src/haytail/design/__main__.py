@@ -20,8 +20,8 @@ def loop_report(name, result, loop):
         f"1/{result['amp_fingers']}, and {result['mim_units']} cap_mim_m3_1 unit(s) of "
         f"{loop['mim']['w']} x {loop['mim']['l']} um at the gate node of Ms.",
         f"The first table is at the tail bench's inputs (VCM {b['vcm']} V, switch gate "
-        f"{b['vsw']} V), the second at the tailloop bench's (VCM {loop['loop']['vcm']} V, "
-        f"switch gate {loop['loop']['vsw']} V), where the sizing rule is applied.",
+        f"{b['vsw']} V), the second at the tailloop bench's (VCM {loop['loop']['vcm']} V, both "
+        "switch gates on the replica's node), where the sizing rule is applied.",
         "",
     ]
     for predictions in (result["predictions"], result["loop_predictions"]):
@@ -137,10 +137,18 @@ def main(argv=None):
              "model (`python -m haytail.design`).", ""]
     lines += fold_report(fold_result, fold_config)
 
+    # the switch gates' node first, since the tailloop bench takes both loops' gates from it
+    loops = {polarity: tail.assemble(tail.load_config(polarity), fold_config, fold_result)
+             for polarity in ("n", "p")}
+    config = handover.load_config()
+    pairs = {"n": tail.pair_spec(record, "ht_pair_n"), "p": tail.pair_spec(record, "ht_pair_p")}
+    replica, _ = handover.pick_replica(tables, loops, pairs, config)
+    gates = handover.gates(tables, pairs, config, replica)
+
     # then each loop by the same rule
     for polarity, name in (("n", "N"), ("p", "P")):
-        loop = tail.assemble(tail.load_config(polarity), fold_config, fold_result)
-        result = tail.size(loop, record, tables)
+        loop = loops[polarity]
+        result = tail.size(loop, record, tables, gates)
         sigma, terms = mismatch.tail_sigma(tables["tt"], loop["devices"], result["amp_fingers"],
                                            loop["bias"]["iref"], loop["bias"]["ib"])
         design[f"ht_tail_{polarity}"] = {
@@ -156,14 +164,10 @@ def main(argv=None):
                   f"reference {terms['k_iref'] * 100:.2f} %).", ""]
 
     # the handover, once both loops are sized
-    loops = {polarity: tail.assemble(tail.load_config(polarity), fold_config, fold_result)
-             for polarity in ("n", "p")}
-    config = handover.load_config()
-
-    def loop_accepts(fingers):
+    def loop_accepts(fingers, widened_gates):
         widened = dict(record, ht_pair_n=dict(record["ht_pair_n"], fingers=fingers))
         try:
-            tail.size(loops["n"], widened, tables)
+            tail.size(loops["n"], widened, tables, widened_gates)
         except ValueError:
             return False
         return True

@@ -166,6 +166,13 @@ def pick_replica(tables, loops, pairs, config):
                            f"{h['min_p_room'] * 1e3:g} mV below the P exit at every corner")
 
 
+def gates(tables, pairs, config, replica_fingers):
+    """The replica's gate node at every corner, in volts from VSS."""
+    return {name: replica_gate(tables[process], pairs["n"], temp, config["replica"]["irep"],
+                               replica_fingers)
+            for name, process, temp in tail.CORNERS}
+
+
 def worst_share(tables, loops, pairs, config, replica_fingers):
     """The greatest fading share at the handover point over the corners, and its corner."""
     vcm = config["handover"]["vcm"]
@@ -185,7 +192,8 @@ def size(tables, loops, record, config, loop_accepts):
     limit is taken if the N loop rule accepts it. Where it does not, or no width meets
     the limit, the drawn width stays, because a wider pair that still misses only costs
     area and lowers the loop's poles.
-    loop_accepts(fingers) runs the N loop's sizing rule on a pair of that width.
+    loop_accepts(fingers, gates) runs the N loop's sizing rule on a pair of that width,
+    with the switch gates on that width's replica.
     """
     drawn = record["ht_pair_n"]["fingers"]
     limit = config["handover"]["max_share"]
@@ -207,7 +215,9 @@ def size(tables, loops, record, config, loop_accepts):
     meeting = [fingers for fingers in widths if study[fingers]["worst_share"] <= limit]
     if meeting:
         entry = study[meeting[0]]
-        entry["loop"] = loop_accepts(meeting[0])
+        widened = dict(pairs, n=dict(pairs["n"], fingers=meeting[0]))
+        entry["loop"] = loop_accepts(meeting[0], gates(tables, widened, config,
+                                                       entry["replica_fingers"]))
         print(f"handover: the N loop rule {'accepts' if entry['loop'] else 'refuses'} a pair of "
               f"{meeting[0]} fingers", flush=True)
         if entry["loop"]:

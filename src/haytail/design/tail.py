@@ -121,18 +121,25 @@ def tail_node(table, pair, temp, current, gate, drain, start=0.3):
     return node, half
 
 
-def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias"):
+def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=None):
     """Operating point, poles and loop figures of one tail loop at one corner.
 
     Every voltage is taken from Ms's own rail (VSS for the N loop, VDD for the P loop),
     so both loops run through the same lines. point names the [bias] or [loop] table
     of the loop's sizing file: the tail bench's or the tailloop bench's input voltages.
+    vsw, in volts from VSS, is the switch gates' node where the table gives none: on the
+    tailloop bench it is the replica's, which moves with the corner.
     """
     b = loop["bias"]
     d = loop["devices"]
     vdd, iref, ib = b["vdd"], b["iref"], b["ib"]
     near = rail_distance(loop)
-    vcm, vsw = near(loop[point]["vcm"]), near(loop[point]["vsw"])
+    if vsw is None:
+        if "vsw" not in loop[point]:
+            raise SizingError(f"tail_{loop['polarity']}: [{point}] has no vsw, and no gate node "
+                              "was given")
+        vsw = loop[point]["vsw"]
+    vcm, vsw = near(loop[point]["vcm"]), near(vsw)
     fold_gate = vdd - near(b["vcas_fold"])
     sink_gate = near(b["vcas_sink"])
     i_half = eq.tail_current(iref) / 2
@@ -217,12 +224,12 @@ def worst(predictions, key, lowest=True):
     return name, predictions[name][key]
 
 
-def size(loop, record, tables):
+def size(loop, record, tables, gates):
     """Pick the input diode's fingers and the gate-node MIM units of one loop.
 
     Candidates go from the least MIM area up, and from the largest k down. The first
     that keeps the summed lag and the 10 kHz loop gain at every corner, at the tailloop
-    bench's inputs, is taken.
+    bench's inputs, is taken. gates holds the switch gates' node at each corner.
     """
     if loop_sign(loop["devices"]) != -1:
         raise SizingError(f"the {loop['polarity'].upper()} loop as drawn is positive feedback: "
@@ -237,7 +244,7 @@ def size(loop, record, tables):
             predictions = {}
             for corner, process, temp in CORNERS:
                 predictions[corner] = predict(tables[process], temp, loop, pair, amp_fingers,
-                                              mim_units, point="loop")
+                                              mim_units, point="loop", vsw=gates[corner])
             lag_corner, lag = worst(predictions, "lag", lowest=False)
             gain_corner, gain = worst(predictions, "gain_10k")
             tried.append((amp_fingers, mim_units, lag, lag_corner, gain, gain_corner))

@@ -129,7 +129,7 @@ The summing stage's mirrors are sized first (`sizing/fold.toml`, `haytail.design
 
 Both tail loops are then sized by the same code from one sizing file each (`sizing/tail_n.toml`, `sizing/tail_p.toml`), which fixes the device lengths and finger counts, the bias and the search; the P loop is the N loop's circuit in the other polarity, and the code works in voltages taken from the rail of Ms. For each candidate, the loop predicts the operating point, A = gMs (ro1 || roM2), the loop gain T = beta k A with beta = 1/2, the dominant pole at the gate of Ms and the poles at the tail node, the fold node, the mirror gate, the copy and the amplifier's input, at all 15 corners. It takes the first candidate, in order of MIM area and then of k, whose non-dominant poles add at most 40 deg of lag at the crossover and whose loop gain at 10 kHz is at least 50 at every corner, at the tailloop bench's inputs. A loop whose amplifier would pull the gate of Ms the way that raises the tail is refused by the sizing and by the netlist. Rof is predicted as Rf + (1 + beta k A) ro, because the loop gain that multiplies ro is beta k A. The loop holds Itail = 2 Iref, because the 1:1 copy reads one half of the tail; the requirements word this as Iref at twice the tail, which a 1:1 copy of one half cannot give.
 
-The handover is sized last (`sizing/handover.toml`, `haytail.design.handover`). Both switch gates sit on one node from a replica in `ht_bias`: fingers of the N pair's unit, diode-connected, carrying 0.1 uA on a copy of Ms whose gate is on VDD, so that the node follows the N pair's exit over the corners. The sizing predicts from the tables, VSB included, each pair's exit (the common mode at which a pair half carries its current with its source on its rail), the gate node, and at VCM 0.6 V the split of each side's current between its pair half and its switch half, from which come the fading pair's share of Gm, df/dVCM and the handover's centre. It takes the replica with the fewest fingers' worth of margin that keeps the gate node at least 10 mV above the N exit at every corner. It then tries wider N pairs, each with its own replica, and takes the narrowest that keeps the share at 5 % at every corner if the N loop's sizing rule still finds a candidate for it. Otherwise the drawn width stays. The gm/ID tables are swept to VSB 0.9 V for this, because the P pair's source sits up to 0.65 V from VDD at 0.6 V.
+The handover is sized with the loops (`sizing/handover.toml`, `haytail.design.handover`). Both switch gates sit on one node from a replica in `ht_bias`: fingers of the N pair's unit, diode-connected, carrying 0.1 uA on a copy of Ms whose gate is on VDD, so that the node follows the N pair's exit over the corners. The sizing predicts from the tables, VSB included, each pair's exit (the common mode at which a pair half carries its current with its source on its rail), the gate node, and at VCM 0.6 V the split of each side's current between its pair half and its switch half, from which come the fading pair's share of Gm, df/dVCM and the handover's centre. It takes the replica with the least margin that keeps the gate node at least 10 mV above the N exit and 150 mV below the P exit at every corner. The replica is chosen before the loops, because the tailloop bench takes both switch gates from it, and each loop is sized at the replica's gate node at each corner. After the loops, the sizing tries wider N pairs, each with its own replica, and takes the narrowest that keeps the share at 5 % at every corner if the N loop's sizing rule still finds a candidate for it. Otherwise the drawn width stays. The gm/ID tables are swept to VSB 0.9 V for this, because the P pair's source sits up to 0.65 V from VDD at 0.6 V.
 
 `make prediction-test` runs the tail, tailloop and handover benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
 
