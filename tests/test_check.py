@@ -292,14 +292,17 @@ MISSED = ("row share_06, missed on the schematic: 0.1344994 (at most 0.05) at fs
 
 
 def test_met_rows_and_pending_misses_are_excused():
-    pending = {"haytail_ota:spec:tail_loop_pm", "haytail_ota:spec:share_06"}
+    pending = {"haytail_ota:spec:tail_loop_pm", "haytail_ota:spec:share_06",
+               "haytail_ota:spec:share_06/schematic"}
     text = "\n".join(["tailloop tt_27 vcm=0.9: pm_n=60.4", UNMEASURED, MET, MISSED])
     assert check.excused_rows(text, pending)
 
-    # a miss that is not pending, or a row line that cannot be read, is not
+    # a miss pending only for its missing layout, one not pending, or a row line that cannot
+    # be read is not
+    assert not check.excused_rows(text, pending - {"haytail_ota:spec:share_06/schematic"})
     assert not check.excused_rows(text, {"haytail_ota:spec:tail_loop_pm"})
     assert not check.excused_rows(MET + "\nrow share_06 missed", pending)
-    print("met rows and pending misses excused, an unlisted miss not")
+    print("met rows and listed misses excused, a miss listed only for its layout not")
 
 
 def test_summary_read_at_the_rows_inputs():

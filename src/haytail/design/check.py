@@ -145,8 +145,12 @@ def excused_rows(text, pending):
         match = ROW.match(line)
         if match is None:
             return False
-        met = match["status"] in ("met", "met on the schematic")
-        if not met and f"{BLOCK}:spec:{match['row']}" not in pending:
+        if match["status"] in ("met", "met on the schematic"):
+            continue
+
+        # a miss on the schematic needs its own pending item, not the row's layout entry
+        item = match["row"] + ("/schematic" if match["status"].endswith("on the schematic") else "")
+        if f"{BLOCK}:spec:{item}" not in pending:
             return False
     return True
 
