@@ -141,7 +141,7 @@ def main(argv=None):
     loops = {polarity: tail.assemble(tail.load_config(polarity), fold_config, fold_result)
              for polarity in ("n", "p")}
     config = handover.load_config()
-    pairs = {"n": tail.pair_spec(record, "ht_pair_n"), "p": tail.pair_spec(record, "ht_pair_p")}
+    pairs = handover.pair_specs(record)
     replica, _ = handover.pick_replica(tables, loops, pairs, config)
     gates = handover.gates(tables, pairs, config, replica)
 

@@ -176,13 +176,18 @@ def gates(tables, pairs, config, replica_fingers):
 def worst_share(tables, loops, pairs, config, replica_fingers):
     """The greatest fading share at the handover point over the corners, and its corner."""
     vcm = config["handover"]["vcm"]
+    nodes = gates(tables, pairs, config, replica_fingers)
     shares = {}
     for name, process, temp in tail.CORNERS:
-        table = tables[process]
-        views = sides(table, temp, loops, pairs)
-        vsw = replica_gate(table, pairs["n"], temp, config["replica"]["irep"], replica_fingers)
-        shares[name] = {"share": fading_share(n_share(table, temp, views, vcm, vsw)[0])}
+        views = sides(tables[process], temp, loops, pairs)
+        f, _ = n_share(tables[process], temp, views, vcm, nodes[name])
+        shares[name] = {"share": fading_share(f)}
     return tail.worst(shares, "share", lowest=False)
+
+
+def pair_specs(record):
+    """Both pair cells' device, length and fingers from the pair record."""
+    return {"n": tail.pair_spec(record, "ht_pair_n"), "p": tail.pair_spec(record, "ht_pair_p")}
 
 
 def size(tables, loops, record, config, loop_accepts):
@@ -197,7 +202,7 @@ def size(tables, loops, record, config, loop_accepts):
     """
     drawn = record["ht_pair_n"]["fingers"]
     limit = config["handover"]["max_share"]
-    pairs = {"n": tail.pair_spec(record, "ht_pair_n"), "p": tail.pair_spec(record, "ht_pair_p")}
+    pairs = pair_specs(record)
     widths = sorted(set(config["search"]["pair_fingers"]) | {drawn})
     study = {}
     for fingers in widths:
