@@ -67,12 +67,14 @@ guard-rings: layout
 	$(PY) -m haytail.layout.guardring $(GDS)
 
 # every bench at the typical corner, on the schematics; the pair cells' symmetry bench only
-# means anything on their extracted netlists. signoff sim exits 1 on tailloop while its
-# row waits for the whole block, and on handover while share_06 stands as a listed miss, so
-# those benches run through the check's rule for met and pending rows.
+# means anything on their extracted netlists. signoff sim exits 1 on handover while share_06
+# stands as a listed miss, so that bench runs through the check's rule for met and pending rows.
 sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
-	$(PY) -m haytail.design.check --bench tailloop --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml op --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml loop --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_cells --schematic --corner $(TYPICAL)
 	$(PY) -m haytail.design.check --bench handover --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
 

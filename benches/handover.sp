@@ -6,7 +6,7 @@
 * VCM is swept by a slow ramp, 0.1 V a millisecond, against loops that settle in about a
 * microsecond; a DC sweep needs gmin stepping at every point in the simulator's HSPICE mode.
 
-.param iref=0.4u ib=0.4u irep=0.1u vcasp=0.55 vcasn=0.75
+.param iref=0.4u ib=0.4u iflt=0.2u ibias=0.2u vcasp=0.55 vcasn=0.75
 
 * both ramps keep their points on one 10 us grid, so that the two runs subtract point by point
 .option interp
@@ -20,16 +20,27 @@ Vout out 0 {vdd/2}
 Vcasp vcasp 0 {vcasp}
 Vcasn vcasn 0 {vcasn}
 XNREF_0 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 Iibn vdd nbias {ib}
 XPREF_0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
 Iibp pbias 0 {ib}
 Irefn irefn 0 {iref}
 Irefp vdd irefp {iref}
 
+* the floating IB's replica current
+Iflt vdd ifloat {iflt}
+
 * switch-gate replica; each pair's switch gate hangs off it through a source that can turn
 * that switch off for the exit sweeps
-Irep vdd vsw {irep}
-Xbias vsw vdd 0 ht_bias
+* the switch-gate node from the bias cell on its own reference; the cell's other outputs
+* are sunk into the rails, since the loops here take ideal references
+Ibias vdd ibias {ibias}
+Xbias ibias bias_p vdd 0 0 vsw bias_casp bias_casn vdd 0 ht_bias
 Voffn vsw swn 0
 Voffp swp vsw 0
 
@@ -44,7 +55,7 @@ Vdpp dpp0 dpp 0
 Vdnp dnp0 dnp 0
 Vmsp tailmsp tailp 0
 Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
-Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn nbias pbias vdd 0 ht_fold
+Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn ifloat vdd 0 ht_fold
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * other pair can be held on or turned off. Bias references are ideal here; ht_bias replaces
 * them in the OTA.
 
-.param vcmn=0.9 vcmp=0.5 vswn=0 vswp=1.8 iref=0.4u ib=0.4u vcasp=0.55 vcasn=0.75
+.param vcmn=0.9 vcmp=0.5 vswn=0 vswp=1.8 iref=0.4u ib=0.4u iflt=0.2u vcasp=0.55 vcasn=0.75
 
 * supplies and inputs
 Vdd vdd 0 {vdd}
@@ -17,13 +17,22 @@ Vcasn vcasn 0 {vcasn}
 
 * IB references, each the same device as the IB sinks that copy it
 XNREF_0 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XNREF_3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 Iibn vdd nbias {ib}
 XPREF_0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
+XPREF_3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
 Iibp pbias 0 {ib}
 
 * Iref drawn out of the N loop's IREF and pushed into the P loop's
 Irefn irefn 0 {iref}
 Irefp vdd irefp {iref}
+
+* the floating IB's replica current
+Iflt vdd ifloat {iflt}
 
 * both loops, each tail current sensed in a zero-volt source
 Xpn cmn cmn dpn dnn tailn swn 0 ht_pair_n
@@ -32,7 +41,7 @@ Xtn tailmsn sensen vcasp vcasn nbias irefn vdd 0 ht_tail_n
 Xpp cmp cmp dpp dnp tailp swp vdd 0 ht_pair_p
 Vmsp tailmsp tailp 0
 Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
-Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn nbias pbias vdd 0 ht_fold
+Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn ifloat vdd 0 ht_fold
 
 .ic v(xtn.g)=0 v(xtp.g)=1.8
 
@@ -77,8 +86,9 @@ let rof_p = mag(v(tailmsp)/i(vmsp))
 print rof_p
 alter vmsp ac = 0
 
-* N tail over VCM with the P pair off; the compliance edge is 5 % below its 0.9 V value
-alter irefp dc = 0
+* N tail over VCM with the P pair off, its switch carrying the P tail, since the floating IB
+* follows the P tail's current; the compliance edge is 5 % below the 0.9 V value
+alter vswp dc = 0
 dc vcmn 0.6 1.6 0.3
 meas dc itail_n_v060 find i(vmsn) at=0.6
 meas dc itail_n_v090 find i(vmsn) at=0.9
@@ -91,9 +101,10 @@ dc vcmn 0.25 0.65 0.02
 meas dc vcm_low_n when i(vmsn)=$edge_n rise=1
 print vcm_low_n
 
-* P tail over VCM with the N pair off; its edge is 5 % below its 0.5 V value
-alter irefp dc = 0.4u
-alter irefn dc = 0
+* P tail over VCM with the N pair off, its switch carrying the N tail; the edge is 5 % below
+* the 0.5 V value
+alter vswp dc = 1.8
+alter vswn dc = 1.8
 dc vcmp 0.1 0.7 0.1
 meas dc itail_p_v010 find i(vmsp) at=0.1
 meas dc itail_p_v050 find i(vmsp) at=0.5
@@ -106,7 +117,7 @@ meas dc vcm_high_p when i(vmsp)=$edge_p fall=1
 print vcm_high_p
 
 * start-up of both loops from gate nodes held at the rail that turns Ms off
-alter irefn dc = 0.4u
+alter vswn dc = 0
 tran 0.1u 200u
 meas tran itail_n_start find i(vmsn) at=200u
 meas tran itail_p_start find i(vmsp) at=200u

@@ -1,78 +1,44 @@
-* Tail loop gains, each loop broken in turn at its tail node by a two-injection probe
-* Both pairs on one common mode with both switch gates on the replica's node. At VCM 0.9 V
-* the N pair carries the N tail and the P switch carries the P tail. With half=1 the bench
-* first finds the handover centre, where the two pairs carry equal Gm, by a slow VCM ramp
-* with 1 mV of differential input, and breaks both loops there. Voltage and current are
-* injected in two AC runs a loop and combined into the loop gain T. pm is printed once for
-* each loop, N first.
+* Tail loop gains of the whole OTA, each loop broken at the gate of its Ms
+* Unity-gain follower with 1 pF on OUT and IBIAS from the measured VDD. Each loop is broken
+* by forcing its gate node through a source in series with 1 F. In a second run the input
+* node of its current amplifier is held by 1 F as well, which removes the partner's
+* transconductance, the loop's only return, and leaves the gate node's own load. The loop
+* gain is the ratio of the two source currents, less one. pm is printed once for each loop,
+* N first.
 
-.param vcm=0.9 half=0 iref=0.4u ib=0.4u irep=0.1u vcasp=0.55 vcasn=0.75
-.csparam half={half}
+.param vcm=0.9 ibias=0.2u
 
-* supplies and bias
+* supplies, input and load
 Vdd vdd 0 {vdd}
-Vcm cm0 0 {vcm}
-Vramp cm cm0 pwl(0 0 1m 0 6.5m 0.55)
-Vinp inp cm 0
-Vinn cm inn 0
-Vout out 0 {vdd/2}
-Vcasp vcasp 0 {vcasp}
-Vcasn vcasn 0 {vcasn}
-XNREF_0 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
-Iibn vdd nbias {ib}
-XPREF_0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=4
-Iibp pbias 0 {ib}
-Irefn irefn 0 {iref}
-Irefp vdd irefp {iref}
-Irep vdd sw {irep}
-Xbias sw vdd 0 ht_bias
+Ibias vdd ibias {ibias}
+Vcm inp 0 {vcm}
+Xdut vdd 0 inp out out ibias haytail_ota
+Cload out 0 1p
 
-* both loops, each with its probe between the pair's tail node and the drain of Ms
-Xpn inp inn dpn0 dnn0 tailn sw 0 ht_pair_n
-Vdpn dpn dpn0 0
-Vdnn dnn dnn0 0
-Vprobe_n tailn tailmsn dc 0 ac 0
-Iprobe_n 0 tailmsn dc 0 ac 0
-Xtn tailmsn sensen vcasp vcasn nbias irefn vdd 0 ht_tail_n
-Xpp inp inn dpp0 dnp0 tailp sw vdd 0 ht_pair_p
-Vdpp dpp0 dpp 0
-Vdnp dnp0 dnp 0
-Vprobe_p tailp tailmsp dc 0 ac 0
-Iprobe_p 0 tailmsp dc 0 ac 0
-Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
-Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn nbias pbias vdd 0 ht_fold
+* drives of both gate nodes and holds of both amplifier inputs, open at DC; each 1 F is put
+* in only for the runs of its own loop, so that the other loop stays closed
+Vgate_n xdut.xtn.g gate_n dc 0 ac 0
+Cgate_n gate_n 0 1e-30
+Chold_n xdut.xtn.x 0 1e-30
+Vgate_p xdut.xtp.g gate_p dc 0 ac 0
+Cgate_p gate_p 0 1e-30
+Chold_p xdut.xtp.x 0 1e-30
 
 .control
 set num_threads=1
 
-* handover centre: ramp VCM from 0.2 to 0.75 V with 1 mV of differential input
-if half > 0
-  alter vcm dc = 0.2
-  alter vinp dc = 0.5m
-  alter vinn dc = 0.5m
-  tran 10u 6.5m
-  let gm_diff = (i(vdpn) - i(vdnn)) - (i(vdnp) - i(vdpp))
-  meas tran vcm_half find v(cm) when gm_diff=0 rise=1
-  set centre = "$&vcm_half"
-  alter vcm dc = $centre
-  alter vinp dc = 0
-  alter vinn dc = 0
-  print vcm_half
-end
-
-* N loop: voltage, then current injection
-alter vprobe_n ac = 1
+* N loop: gate node driven, then its amplifier held
+alter cgate_n c = 1
+alter vgate_n ac = 1
 ac dec 40 1 1g
-let tv = -v(tailmsn)/v(tailn)
-alter vprobe_n ac = 0
-alter iprobe_n ac = 1
+let drive = -i(vgate_n)
+alter chold_n c = 1
 ac dec 40 1 1g
-let forward = -i(vprobe_n)
-let ti = (1 - forward)/forward
-alter iprobe_n ac = 0
-
-* loop gain T, positive real at low frequency for a negative loop
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let load = -i(vgate_n)
+alter chold_n c = 1e-30
+alter vgate_n ac = 0
+alter cgate_n c = 1e-30
+let t = ac1.drive/load - 1
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac ugb_n when t_db=0 fall=1
@@ -87,15 +53,14 @@ print pm
 print pm_n ugb_n gain_1hz_n gain_10k_n phase_1hz_n
 
 * P loop, the same way
-alter vprobe_p ac = 1
+alter cgate_p c = 1
+alter vgate_p ac = 1
 ac dec 40 1 1g
-let tv = -v(tailmsp)/v(tailp)
-alter vprobe_p ac = 0
-alter iprobe_p ac = 1
+let drive = -i(vgate_p)
+alter chold_p c = 1
 ac dec 40 1 1g
-let forward = -i(vprobe_p)
-let ti = (1 - forward)/forward
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let load = -i(vgate_p)
+let t = ac3.drive/load - 1
 let t_db = db(t)
 let t_deg = 180/pi*cph(t)
 meas ac ugb_p when t_db=0 fall=1

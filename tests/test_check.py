@@ -1,5 +1,7 @@
 """Prediction check tests."""
 
+import math
+
 import pytest
 
 from haytail.design import check
@@ -24,18 +26,26 @@ MEASURED = {
                  "crossover_n": 1.3e6},
     "handover": {"vsw": 0.43116, "n_exit": 0.4258, "p_exit": 1.0023, "vcm_half": 0.42662,
                  "share_06": 0.015535, "dfdv_06": 0.43639, "gm_spread": 1.0406},
+    "loop": {"ugb_hz": 1.0419e6, "t_phase": -96.39, "gain_db": 67.711, "phase_1hz": -0.14217,
+             "ugb": 1041.9, "pm": 83.61},
+    "op": {"idd": 5.9127, "itail_n": 0.78686, "itail_p": 0.8558, "ib_ratio": (0.98492, 1.0427)},
 }
 HANDOVER_PREDICTED = {"vsw": 0.4310, "n_exit": 0.4122, "p_exit": 1.0237, "vcm_half": 0.4241,
                       "share_06": 0.01538, "dfdv_06": 0.4265}
 
+# the whole block's figures at tt_27, and two of its terms
+BLOCK_PREDICTED = {"gain_db": 67.07, "ugb": 1096.0, "pm": 80.42, "idd": 5.9, "a0": 2257.0,
+                   "tail_loop_at_ugb": 1.07}
+
 
 def design_with(predictions=PREDICTED, loop_predictions=LOOP_PREDICTED, corner="tt_27",
-                handover=HANDOVER_PREDICTED):
+                handover=HANDOVER_PREDICTED, block=BLOCK_PREDICTED):
     design = {f"ht_tail_{loop}": {"amp_fingers": 4, "mim_units": 1,
                                   "predictions": {corner: predictions[loop]},
                                   "loop_predictions": {corner: loop_predictions[loop]}}
               for loop in ("n", "p")}
     design["ht_bias"] = {"predictions": {corner: handover}}
+    design["haytail_ota"] = {"predictions": {corner: block}}
     return design
 
 
@@ -191,7 +201,7 @@ def test_run_within_tolerance():
               f"{result.unit}")
     assert [result.figure for result in results] == (
         [f"{figure}_n" for figure, *_ in check.CHECKS] + [f"{figure}_p" for figure, *_ in check.CHECKS]
-        + [figure for figure, *_ in check.HANDOVER])
+        + [figure for figure, *_ in check.HANDOVER] + ["gain_db", "ugb", "pm", "idd"])
     assert all(result.passed for result in results)
 
     # check each loop's own predictions, from the table of each bench
@@ -201,8 +211,12 @@ def test_run_within_tolerance():
     assert found["pm_p"] == LOOP_PREDICTED["p"]["pm"]
     assert found["phase_1hz_n"] == 180.0
 
+    assert found["pm"] == BLOCK_PREDICTED["pm"]
+    assert found["ugb"] == BLOCK_PREDICTED["ugb"]
+
     # check each bench ran once
-    assert sorted(calls) == [("handover", "tt_27"), ("tail", "tt_27"), ("tailloop", "tt_27")]
+    assert sorted(calls) == [("handover", "tt_27"), ("loop", "tt_27"), ("op", "tt_27"),
+                             ("tail", "tt_27"), ("tailloop", "tt_27")]
 
 
 def test_run_rof_without_loop_factor():
@@ -228,6 +242,14 @@ def test_run_rof_without_loop_factor():
      HANDOVER_PREDICTED["vcm_half"] - 0.0149),
     ("handover", "share_06", HANDOVER_PREDICTED["share_06"] * 1.2505,
      HANDOVER_PREDICTED["share_06"] * 1.2495),
+    ("loop", "gain_db", BLOCK_PREDICTED["gain_db"] + 3.05, BLOCK_PREDICTED["gain_db"] + 2.95),
+    ("loop", "gain_db", BLOCK_PREDICTED["gain_db"] - 3.05, BLOCK_PREDICTED["gain_db"] - 2.95),
+    ("loop", "ugb", BLOCK_PREDICTED["ugb"] * 1.2505, BLOCK_PREDICTED["ugb"] * 1.2495),
+    ("loop", "ugb", BLOCK_PREDICTED["ugb"] * 0.7495, BLOCK_PREDICTED["ugb"] * 0.7505),
+    ("loop", "pm", BLOCK_PREDICTED["pm"] + 10.05, BLOCK_PREDICTED["pm"] + 9.95),
+    ("loop", "pm", BLOCK_PREDICTED["pm"] - 10.05, BLOCK_PREDICTED["pm"] - 9.95),
+    ("op", "idd", BLOCK_PREDICTED["idd"] * 1.1005, BLOCK_PREDICTED["idd"] * 1.0995),
+    ("op", "idd", BLOCK_PREDICTED["idd"] * 0.8995, BLOCK_PREDICTED["idd"] * 0.9005),
 ])
 def test_run_tolerance_edges(bench, name, outside, inside):
     for value, passes in ((outside, False), (inside, True)):
@@ -341,3 +363,110 @@ def test_bench_option_prints_figures(monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         check.main(["--bench", "tailloop", "--corner", "tt_27"])
     assert stop.value.code == 1
+
+
+# the whole block in the follower
+
+OP_LINE = ("op tt_27 vcm=0.9: idd=5.9127, itail_n=0.78686, itail_p=0.8558, ib_ratio=0.98492..1.0427, "
+           "t_itail_p=1.0507e-05 and 9 more")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_compare_level(sign):
+    outside = check.compare("gain_db", 67.7 + sign * 3.05, 67.7, "level", 3.0)
+    inside = check.compare("gain_db", 67.7 + sign * 2.95, 67.7, "level", 3.0)
+    print(f"level errors {outside.error:+.3f} and {inside.error:+.3f} {outside.unit}")
+    assert outside.error == pytest.approx(sign * 3.05, abs=1e-9) and outside.unit == "dB"
+    assert not outside.passed
+    assert inside.passed
+
+
+def test_summary_with_figures_left_off():
+    text = "\n".join(["op tt_27 vcm=0.6: idd=5.8", OP_LINE])
+    figures = check.parse_summary(text, "op", "tt_27", "vcm=0.9")
+    print(f"parsed {figures}")
+    assert figures["idd"] == 5.9127
+    assert figures["t_itail_p"] == 1.0507e-05
+    assert "start_dev" not in figures
+
+    # check a figure among those left off is missing, not read
+    measured = dict(MEASURED, op=figures)
+    del measured["op"]["idd"]
+    with pytest.raises(CheckError, match="printed no idd"):
+        check.run(design_with(), "tt_27", fake_simulator(measured))
+    print("a figure left off the line refused")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("loop tt_27 vcm=0.9: gain_db=abc, ugb=1041.9, pm=83.61", "gain_db is not a number"),
+    ("loop tt_27 vcm=0.9: gain_db=67.7, ugb 1041.9, pm=83.61", "cannot read"),
+    ("loop tt_27 vcm=0.9: gain_db=67.7, ugb=1041.9, pm=83.61 and more", "pm is not a number"),
+])
+def test_parse_summary_garbled_loop(line, message):
+    with pytest.raises(CheckError, match=message) as error:
+        check.parse_summary(line, "loop", "tt_27", "vcm=0.9")
+    print(f"refused: {error.value}")
+
+
+def test_loop_read_at_vcm_09():
+    text = "\n".join(["loop tt_27 vcm=0.9: gain_db=67.711, ugb=1041.9, pm=83.61",
+                      "loop tt_27 vcm=0.6: gain_db=67.111, ugb=1006.2, pm=82.941"])
+    figures = check.parse_summary(text, "loop", "tt_27", check.WHERE["loop"])
+    print(f"parsed {figures}")
+    assert figures == {"gain_db": 67.711, "ugb": 1041.9, "pm": 83.61}
+
+
+def test_run_without_block_predictions():
+    design = design_with()
+    del design["haytail_ota"]
+    with pytest.raises(CheckError, match="no predictions of haytail_ota at tt_27"):
+        check.run(design, "tt_27", fake_simulator(MEASURED))
+    design = design_with()
+    design["haytail_ota"]["predictions"] = {"ss_27": BLOCK_PREDICTED}
+    with pytest.raises(CheckError, match="no predictions of haytail_ota at tt_27"):
+        check.run(design, "tt_27", fake_simulator(MEASURED))
+    print("record without the block's predictions at tt_27 refused")
+
+
+@pytest.mark.parametrize("value", [None, "67.1", float("nan"), True])
+def test_run_garbled_block_prediction(value):
+    block = dict(BLOCK_PREDICTED, gain_db=value)
+    if value is None:
+        del block["gain_db"]
+    with pytest.raises(CheckError, match="gain_db") as error:
+        check.run(design_with(block=block), "tt_27", fake_simulator(MEASURED))
+    print(f"gain_db of {value!r} refused: {error.value}")
+
+
+@pytest.mark.parametrize("bench, name", [("loop", "ugb"), ("op", "idd")])
+def test_run_block_figure_missing_or_twice(bench, name):
+    figures = {key: value for key, value in MEASURED[bench].items() if key != name}
+    with pytest.raises(CheckError, match=f"printed no {name}"):
+        check.run(design_with(), "tt_27", fake_simulator(dict(MEASURED, **{bench: figures})))
+    with pytest.raises(CheckError, match=f"printed {name} more than once"):
+        check.run(design_with(), "tt_27", fake_simulator(measured_with(bench, name, (1.0, 2.0))))
+    print(f"{bench} without {name}, or with it twice, refused")
+
+
+def test_run_gain_twice_the_measurement():
+    # a gain predicted twice too high, 6.02 dB over, misses alone
+    block = dict(BLOCK_PREDICTED, gain_db=MEASURED["loop"]["gain_db"] + 20 * math.log10(2))
+    results = check.run(design_with(block=block), "tt_27", fake_simulator(MEASURED))
+    failed = [result.figure for result in results if not result.passed]
+    print(f"failed: {failed}")
+    assert failed == ["gain_db"]
+
+
+def test_main_fails_when_a_bench_cannot_run(monkeypatch, tmp_path, capsys):
+    path = tmp_path / "design.json"
+    path.write_text("{}")
+
+    def failing(design, corner):
+        raise CheckError("signoff sim loop failed: another run is using its folder")
+    monkeypatch.setattr(check, "run", failing)
+    with pytest.raises(SystemExit) as stop:
+        check.main(["--design", str(path), "--corner", "tt_27"])
+    out = capsys.readouterr().out
+    print(out)
+    assert stop.value.code == 1
+    assert "check: signoff sim loop failed" in out

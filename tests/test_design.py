@@ -20,8 +20,8 @@ TYPICAL_TABLE = ROOT / "build" / "tables" / "tt.npz"
 FOLD_CHOICE = {
     "top": {"device": "pfet_01v8", "l": 0.5, "fingers": 10},
     "bottom": {"device": "nfet_01v8", "l": 1.0, "fingers": 4},
-    "nsink": {"device": "nfet_01v8", "l": 4.0, "fingers": 1},
-    "psink": {"device": "pfet_01v8", "l": 4.0, "fingers": 1},
+    "nsink": {"device": "nfet_01v8", "l": 4.0, "fingers": 4},
+    "psink": {"device": "pfet_01v8", "l": 4.0, "fingers": 4},
 }
 
 
@@ -253,7 +253,19 @@ def test_predict_typical(typical_table, record, polarity, amp_fingers):
     # tail current and loop gain
     assert prediction["itail_ratio"] == pytest.approx(2, rel=1e-12, abs=0)
     assert prediction["k"] == pytest.approx(1 / amp_fingers, rel=1e-12, abs=0)
-    loop_gain = 0.5 * prediction["a"] / amp_fingers
+    # the P loop senses only the bottom mirror's part of its half's signal; the floating IB
+    # device, at half the mirror's current, takes the rest
+    share = 1.0
+    if polarity == "p":
+        mirror, _, _ = tail.pair_drain(typical_table, 27, loop)
+        floating = tail.bias(typical_table, loop["devices"]["float"], 27, loop["bias"]["ib"],
+                             vds=0.3, vsb=mirror.vgs)
+        share = mirror.gm / (mirror.gm + floating.gm + floating.gmb)
+        print(f"P loop's sensed share {share:.3f}; 0.8 / (0.8 + 0.4 (1 + gmb/gm)) by hand is "
+              f"{0.8 / (0.8 + 0.4 * (1 + floating.gmb / floating.gm)):.3f} at equal gm/ID")
+        assert 0.55 < share < 0.70
+    assert prediction["beta"] == pytest.approx(0.5 * share, rel=1e-12, abs=0)
+    loop_gain = 0.5 * share * prediction["a"] / amp_fingers
     assert prediction["t0"] == pytest.approx(loop_gain, rel=1e-12, abs=0)
     assert prediction["rof"] == pytest.approx((1 + loop_gain) * prediction["ro"], rel=1e-12, abs=0)
     assert prediction["sign"] == -1

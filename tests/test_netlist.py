@@ -171,7 +171,7 @@ def test_positive_tail_loop_is_not_rendered():
     print(f"positive P loop refused: {error.value}")
 
 
-@pytest.mark.parametrize("bench", ["tail.sp", "tailloop.sp", "handover.sp"])
+@pytest.mark.parametrize("bench", ["tail.sp", "tailloop_cells.sp", "handover.sp"])
 def test_bench_references_are_the_sized_ib_devices(bench):
     design_path = ROOT / "build" / "design.json"
     if not design_path.is_file():
@@ -189,3 +189,187 @@ def test_bench_references_are_the_sized_ib_devices(bench):
             match = DEVICE.match(line)
             assert match, f"unparsed reference line: {line}"
             assert match[6] == spec["device"] and float(match[8]) == spec["l"]
+
+
+# bias cell and the fold's floating IB
+
+def _groups(text):
+    """Device rows of a cell by group, the name less its finger index."""
+    groups = {}
+    for name, drain, gate, source, body, model, width, length in _devices(text):
+        groups.setdefault(name.rsplit("_", 1)[0], []).append(
+            (drain, gate, source, body, model, float(width), float(length)))
+    return groups
+
+
+def _ports(text, cell):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    pytest.fail(f"no .subckt {cell} line")
+
+
+def test_bias_outputs_match_the_design(design):
+    text = (ROOT / "cells" / "ht_bias.spice").read_text()
+    cell = design["ht_bias"]["cell"]
+    groups = _groups(text)
+    ports = _ports(text, "ht_bias")
+    counts = {group: len(rows) for group, rows in groups.items()}
+    print(f"ht_bias ports {ports}; fingers {counts}")
+
+    # list each reference and copy as it should be drawn, one row per finger
+    expected = {}
+    for side, gate, rail in (("n", "IBIAS", "VSS"), ("p", "PBIAS", "VDD")):
+        unit = cell[f"{side}_unit"]
+        rest = (gate, rail, rail, unit["device"], 5.0, unit["l"])
+        expected[f"M{side.upper()}R"] = [(gate,) + rest] * cell[f"{side}_reference"]
+        for pin, fingers in cell[f"{side}_outputs"].items():
+            assert pin in ports, f"output {pin} is not a port of ht_bias"
+            expected[f"M{side.upper()}{pin}"] = [(pin,) + rest] * fingers
+
+    # compare, leaving out the cascode gates and the switch-gate replica
+    drawn = {group: rows for group, rows in groups.items() if group[:2] in ("MN", "MP")}
+    assert drawn == expected
+
+
+def test_fold_floating_device_and_replica_match_the_design(design):
+    text = (ROOT / "cells" / "ht_fold.spice").read_text()
+    d = design["ht_fold"]["devices"]
+    replica = design["ht_fold"]["replica"]
+    groups = _groups(text)
+    ports = _ports(text, "ht_fold")
+    print(f"ht_fold ports {ports}; floating device {len(groups.get('MFL', []))} fingers, "
+          f"replica {len(groups.get('MRF', []))} over {len(groups.get('MRB', []))}")
+    assert ports == "DPN DNN DPP DNP OUT SENSEN SENSEP VCASP VCASN IFLOAT VDD VSS".split()
+
+    # check the floating device runs from SENSEN into SENSEP, gated from the replica
+    floating, bottom, cascode = d["float"], d["bottom"], d["bottom_cascode"]
+    assert groups["MFL"] == [("SENSEN", "IFLOAT", "SENSEP", "VSS", floating["device"], 5.0,
+                              floating["l"])] * floating["fingers"]
+
+    # check the replica: the floating device's diode on a cascoded copy of the bottom diode
+    assert groups["MRF"] == [("IFLOAT", "IFLOAT", "RB", "VSS", floating["device"], 5.0,
+                              floating["l"])] * replica["float"]
+    assert groups["MRBC"] == [("RB", "VCASN", "RD", "VSS", cascode["device"], 5.0,
+                               cascode["l"])] * cascode["fingers"]
+    assert groups["MRB"] == [("RD", "RB", "VSS", "VSS", bottom["device"], 5.0,
+                              bottom["l"])] * replica["bottom"]
+
+    # check no separate IB device is left on either diode branch
+    assert not {"MTI", "MTIC", "MBI", "MBIC"} & set(groups)
+
+
+# whole block
+
+PROJECT_CELLS = ("ht_pair_n", "ht_pair_p", "ht_tail_n", "ht_tail_p", "ht_fold", "ht_bias",
+                 "haytail_ota")
+
+
+def _refused_lines(text):
+    """Lines of a cell file that are not a kit device, a project cell, a comment or .subckt."""
+    refused = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*") or words[0] in (".subckt", ".ends"):
+            continue
+        model = next((word for word in reversed(words) if "=" not in word), "")
+        if (not line.startswith("X")
+                or not (model.startswith("sky130_fd_pr__") or model in PROJECT_CELLS)
+                or any(word.lower().startswith("m=") for word in words)):
+            refused.append(line)
+    return refused
+
+
+def test_cell_check_refuses_ideal_lines():
+    text = (ROOT / "tests" / "cases" / "netlist" / "ideal_cell.spice").read_text()
+    refused = _refused_lines(text)
+    for line in refused:
+        print(f"refused: {line}")
+    assert refused == [
+        "R1 A B 1meg", "C1 A VSS 1p", "L1 A B 1u", "Vbias B 0 0.5", "Ibias VDD A 0.1u",
+        "Ehold A VSS B VSS 1", "Fcopy A VSS Vbias 1", "Gcopy A VSS B VSS 1u",
+        "Hsense A VSS Vbias 1k", "Bclamp A VSS V=V(B)",
+        "XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 m=2", "+ M=2",
+        "XM3 A B VSS VSS nokit_nfet W=5 L=1", ".include nokit.lib"]
+
+
+def test_cells_hold_no_ideal_element():
+    files = sorted((ROOT / "cells").glob("*.spice"))
+    print(f"cells: {[path.stem for path in files]}")
+    assert {path.stem for path in files} == set(PROJECT_CELLS)
+    for path in files:
+        refused = _refused_lines(path.read_text())
+        print(f"{path.stem}: {len(refused)} refused lines")
+        assert not refused, f"{path.name}: {refused}"
+
+
+def test_committed_top_cell_is_rendered():
+    text = netlist.render_top(TEMPLATES)
+    print(f"haytail_ota: {len(text.splitlines())} lines rendered")
+    assert (ROOT / "cells" / "haytail_ota.spice").read_text() == text
+
+
+def test_top_cell_is_instances_of_the_cells():
+    text = (ROOT / "cells" / "haytail_ota.spice").read_text()
+    ports = _ports(text, "haytail_ota")
+    print(f"haytail_ota ports {ports}")
+    assert ports == ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+
+    # map each instance's nets onto its cell's ports
+    nets = {}
+    for line in text.splitlines():
+        if not line.split() or line.startswith("*") or line.split()[0] in (".subckt", ".ends"):
+            continue
+        assert line.startswith("X"), f"haytail_ota holds a line of its own: {line}"
+        words = line.split()
+        cell = words[-1]
+        assert cell in PROJECT_CELLS[:-1], f"{words[0]} is not a project cell: {cell}"
+        assert cell not in nets, f"{cell} is placed twice"
+        cell_ports = _ports((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+        assert len(words) - 2 == len(cell_ports), f"{words[0]}: {words[1:-1]} for {cell_ports}"
+        nets[cell] = dict(zip(cell_ports, words[1:-1]))
+    print(f"haytail_ota places {sorted(nets)}")
+    assert set(nets) == set(PROJECT_CELLS[:-1])
+
+    # check the pins that must share a net
+    joined = [
+        ("VDD", [("ht_pair_p", "VDD"), ("ht_tail_n", "VDD"), ("ht_tail_p", "VDD"),
+                 ("ht_fold", "VDD"), ("ht_bias", "VDD")]),
+        ("VSS", [("ht_pair_n", "VSS"), ("ht_pair_p", "VSS"), ("ht_tail_n", "VSS"),
+                 ("ht_tail_p", "VSS"), ("ht_fold", "VSS"), ("ht_bias", "VSS")]),
+        ("INP", [("ht_pair_n", "INP"), ("ht_pair_p", "INP")]),
+        ("INN", [("ht_pair_n", "INN"), ("ht_pair_p", "INN")]),
+        ("OUT", [("ht_fold", "OUT")]),
+        ("IBIAS", [("ht_bias", "IBIAS"), ("ht_tail_n", "NBIAS")]),
+        (None, [("ht_bias", "PBIAS"), ("ht_tail_p", "PBIAS")]),
+        (None, [("ht_bias", "IREFN"), ("ht_tail_n", "IREF")]),
+        (None, [("ht_bias", "IREFP"), ("ht_tail_p", "IREF")]),
+        (None, [("ht_bias", "IFLOAT"), ("ht_fold", "IFLOAT")]),
+        (None, [("ht_bias", "VSW"), ("ht_pair_n", "SW"), ("ht_pair_p", "SW")]),
+        (None, [("ht_bias", "VCASP"), ("ht_tail_n", "VCASP"), ("ht_tail_p", "VCASP"),
+                ("ht_fold", "VCASP")]),
+        (None, [("ht_bias", "VCASN"), ("ht_tail_n", "VCASN"), ("ht_tail_p", "VCASN"),
+                ("ht_fold", "VCASN")]),
+        (None, [("ht_pair_n", "TAIL"), ("ht_tail_n", "TAIL")]),
+        (None, [("ht_pair_p", "TAIL"), ("ht_tail_p", "TAIL")]),
+        (None, [("ht_fold", "SENSEN"), ("ht_tail_n", "SENSE")]),
+        (None, [("ht_fold", "SENSEP"), ("ht_tail_p", "SENSE")]),
+        (None, [("ht_pair_n", "DP"), ("ht_fold", "DPN")]),
+        (None, [("ht_pair_n", "DN"), ("ht_fold", "DNN")]),
+        (None, [("ht_pair_p", "DP"), ("ht_fold", "DPP")]),
+        (None, [("ht_pair_p", "DN"), ("ht_fold", "DNP")]),
+    ]
+    listed = sorted(pin for _, pins in joined for pin in pins)
+    assert listed == sorted((cell, pin) for cell, pins in nets.items() for pin in pins)
+    internal = set()
+    for port, pins in joined:
+        found = {nets[cell][pin] for cell, pin in pins}
+        print(f"{port or 'internal'}: {pins} on {sorted(found)}")
+        assert len(found) == 1, f"{pins} are on {sorted(found)}"
+        net = found.pop()
+        if port is None:
+            assert net not in ports and net not in internal, f"{pins} share {net} with another net"
+            internal.add(net)
+        else:
+            assert net == port

@@ -65,13 +65,19 @@ def render_tail(polarity, design, templates, width=5.0):
 def render_fold(design, templates, width=5.0):
     """Netlist of the summing stage, from the fold's sizing."""
     return _environment_with_rails(templates).get_template("ht_fold.spice.j2").render(
-        d=design["ht_fold"]["devices"], width=_um(width), um=_um)
+        d=design["ht_fold"]["devices"], replica=design["ht_fold"]["replica"], width=_um(width),
+        um=_um)
 
 
 def render_bias(design, templates, width=5.0):
-    """Netlist of the bias cell as far as it is built: the switch-gate replica."""
+    """Netlist of the bias cell: references, copies, cascode gates and the switch-gate replica."""
     return _environment_with_rails(templates).get_template("ht_bias.spice.j2").render(
-        r=design["ht_bias"]["replica"], width=_um(width), um=_um)
+        b=design["ht_bias"]["cell"], r=design["ht_bias"]["replica"], width=_um(width), um=_um)
+
+
+def render_top(templates):
+    """Netlist of the whole block, instances of the cells only."""
+    return environment(templates).get_template("haytail_ota.spice.j2").render()
 
 
 def _environment_with_rails(templates):
@@ -103,6 +109,7 @@ def main(argv=None):
                 for polarity in ("n", "p")}
     rendered["ht_fold"] = render_fold(design, templates)
     rendered["ht_bias"] = render_bias(design, templates)
+    rendered["haytail_ota"] = render_top(templates)
     for cell, text in rendered.items():
         path = Path(args.out) / f"{cell}.spice"
         path.write_text(text)

@@ -5,7 +5,7 @@ import json
 import tomllib
 from pathlib import Path
 
-from haytail.design import fold, handover, mismatch, tail
+from haytail.design import bias, fold, handover, mismatch, ota, tail
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -113,6 +113,50 @@ def handover_report(result, config):
     return lines
 
 
+def ota_report(predictions, config, items, total):
+    """The whole OTA as a follower at every corner, and its supply current item by item."""
+    f = config["follower"]
+    m = config["margins"]
+    lines = [
+        "## Whole OTA as a follower",
+        "",
+        f"At VCM {f['vcm']:g} V only the N pair conducts, and the P pair's tail runs through its "
+        "switch. Gm is one N half's gm, because the DP half's current reaches OUT through the top "
+        "mirror. Rout is the top output cascode over the top mirror's output device and the DN "
+        "half, in parallel with the bottom cascode over the bottom mirror's output device and the "
+        "P side's DN switch and pair halves. The mirror drains sit "
+        f"{m['top'] * 1e3:g} mV (top) and {m['bottom'] * 1e3:g} mV (bottom) from their rails at "
+        "27 C, scaled with absolute temperature, and the output devices' gds there is fitted "
+        "through the tables' VDS points rather than blended.",
+        "",
+        f"The UGB is Gm over {f['load'] * 1e12:g} pF plus the capacitance at OUT, which in the "
+        "follower carries INN: the N half's gate less the part of its Cgs that its source follows, "
+        "and the P half's gate. The margin is 90 deg less the lag at the UGB of the pole at DNN, "
+        "which both halves' currents pass, and of the doublet that the DP half's mirror path "
+        "(DPN and SENSEN) makes. The N loop senses that half, so its loop gain at the UGB "
+        "shrinks the doublet. DNP carries no signal while the P pair is off and is listed only.",
+        "",
+        "| corner | Gm (uS) | Rout (MOhm) | gain (dB) | C at OUT (fF) | UGB (kHz) "
+        "| DNN (MHz) | DPN (MHz) | SENSEN (MHz) | DNP (MHz) | N loop gain at UGB "
+        "| lag DNN (deg) | lag doublet (deg) | margin (deg) | idd (uA) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for corner, p in predictions.items():
+        poles = {name: value / 1e6 for name, value in p["poles"].items()}
+        lines.append(
+            f"| {corner} | {p['gm'] * 1e6:.2f} | {p['r_out'] / 1e6:.0f} | {p['gain_db']:.1f} | "
+            f"{(p['c_input'] + p['c_drain']) * 1e15:.0f} | {p['ugb']:.0f} | {poles['dnn']:.1f} | "
+            f"{poles['dpn']:.1f} | {poles['sensen']:.1f} | {poles['dnp']:.1f} | "
+            f"{p['tail_loop_at_ugb']:.2f} | {p['lags']['dnn']:.1f} | {p['lags']['doublet']:.1f} | "
+            f"{p['pm']:.1f} | {p['idd']:.2f} |")
+    lines += ["", "The supply current is the same at every corner, because every current is a "
+              "ratio of IBIAS. Its items at the nominal ratios:", "",
+              "| item | current (uA) |", "| --- | --- |"]
+    lines += [f"| {name} | {current * 1e6:.2f} |" for name, current in items.items()]
+    lines += [f"| total | {total * 1e6:.2f} |", ""]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m haytail.design",
                                      description="size the fold mirrors and both tail loops")
@@ -179,7 +223,11 @@ def main(argv=None):
                          "and redraw the pair")
     ms = loops["n"]["devices"]["ms"]
     pair = record["ht_pair_n"]
+    bias_config = bias.load_config()
+    cell, float_replica = bias.size(bias_config, fold_config, fold_result)
+    design["ht_fold"]["replica"] = float_replica
     design["ht_bias"] = {
+        "cell": cell,
         "replica": {
             "irep": config["replica"]["irep"],
             "ms": {"device": ms["device"], "l": ms["l"], "fingers": config["replica"]["ms_fingers"]},
@@ -191,6 +239,19 @@ def main(argv=None):
                         for fingers, entry in result["study"].items()},
     }
     lines += handover_report(result, config)
+
+    # the whole block as a follower, at the replica's node and the N loop's own prediction
+    ota_config = ota.load_config()
+    sized = {name: dict(loops[polarity], amp_fingers=design[f"ht_tail_{polarity}"]["amp_fingers"])
+             for polarity, name in (("n", "N"), ("p", "P"))}
+    items, idd = ota.supply(bias_config, fold_config, sized)
+    nodes = {corner: p["vsw"] for corner, p in result["predictions"].items()}
+    predictions = ota.corners(tables, ota_config, design["ht_fold"]["devices"], pairs,
+                              fold_config["bias"], nodes, design["ht_tail_n"]["loop_predictions"],
+                              idd)
+    design["haytail_ota"] = {"follower": ota_config["follower"], "margins": ota_config["margins"],
+                             "supply": items, "predictions": predictions}
+    lines += ota_report(predictions, ota_config, items, idd)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

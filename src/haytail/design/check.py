@@ -38,8 +38,17 @@ HANDOVER = [
     ("dfdv_06", "ratio", 0.25),
 ]
 
+# whole-block figures in the follower, held against the loop and op benches: figure, bench,
+# comparison, tolerance
+FOLLOWER = [
+    ("gain_db", "loop", "level", 3.0),
+    ("ugb", "loop", "ratio", 0.25),
+    ("pm", "loop", "deg", 10.0),
+    ("idd", "op", "ratio", 0.10),
+]
+
 # inputs of the row that a bench is read at; benches without rows print none
-WHERE = {"tailloop": "vcm=0.9"}
+WHERE = {"tailloop": "vcm=0.9", "loop": "vcm=0.9", "op": "vcm=0.9"}
 
 # figures that miss and are listed rather than failing, with the reason
 KNOWN_MISSES = {
@@ -53,6 +62,8 @@ ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+):")
 # a bench whose row sets inputs prints them after the corner, as in "tailloop tt_27 vcm=0.9:"
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<where>(?: [\w.]+=[\w.+-]+)*): "
                      r"(?P<figures>.+)$")
+# signoff sim prints 30 figures a line at most and counts the rest, as in "... and 9 more"
+LEFT_OFF = re.compile(r" and \d+ more$")
 
 
 class CheckError(RuntimeError):
@@ -85,7 +96,7 @@ def parse_summary(text, bench, corner, where=""):
         at = f" {where}" if where else ""
         raise CheckError(f"no figures of bench {bench} at {corner}{at} in the simulator's output")
     figures = {}
-    for field in found.split(", "):
+    for field in LEFT_OFF.sub("", found).split(", "):
         name, sep, value = field.partition("=")
         if not sep:
             raise CheckError(f"{bench} {corner}: cannot read {field!r}")
@@ -109,6 +120,8 @@ def compare(figure, predicted, measured, kind, tolerance):
         return Result(figure, predicted, measured, 20 * math.log10(predicted / measured), "dB", tolerance)
     if kind == "ratio":
         return Result(figure, predicted, measured, measured / predicted - 1, "", tolerance)
+    if kind == "level":
+        return Result(figure, predicted, measured, predicted - measured, "dB", tolerance)
     if kind == "deg":
         return Result(figure, predicted, measured, predicted - measured, "deg", tolerance)
     if kind == "volts":
@@ -191,8 +204,33 @@ def handover_predicted(design, figure, corner):
     return value
 
 
+def block_predicted(design, figure, corner):
+    """One figure of the whole block predicted at one corner."""
+    try:
+        values = design["haytail_ota"]["predictions"][corner]
+    except KeyError:
+        raise CheckError(f"the sizing record has no predictions of haytail_ota at {corner}") from None
+    value = values.get(figure)
+    if value is None:
+        raise CheckError(f"the sizing record has no haytail_ota figure {figure} at {corner}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"the sizing record's haytail_ota {figure} at {corner} is not a number "
+                         f"({value!r})")
+    return value
+
+
+def single(figures, bench, name):
+    """One figure of a bench's output, printed once."""
+    value = figures.get(name)
+    if value is None:
+        raise CheckError(f"bench {bench} printed no {name}")
+    if isinstance(value, tuple):
+        raise CheckError(f"bench {bench} printed {name} more than once")
+    return value
+
+
 def run(design, corner, simulator=simulate):
-    """Every check of both loops, then the handover, at one corner; N first."""
+    """Every check of both loops, the handover and the whole block at one corner; N first."""
     measured = {}
     results = []
     for loop in LOOPS:
@@ -200,21 +238,21 @@ def run(design, corner, simulator=simulate):
             if bench not in measured:
                 measured[bench] = simulator(bench, corner)
             name = f"{figure}_{loop}"
-            value = measured[bench].get(name)
-            if value is None:
-                raise CheckError(f"bench {bench} printed no {name}")
-            if isinstance(value, tuple):
-                raise CheckError(f"bench {bench} printed {name} more than once")
+            value = single(measured[bench], bench, name)
             results.append(compare(name, predicted(design, loop, figure, corner), value, kind,
                                    tolerance))
     measured["handover"] = simulator("handover", corner)
     for figure, kind, tolerance in HANDOVER:
-        value = measured["handover"].get(figure)
-        if value is None:
-            raise CheckError(f"bench handover printed no {figure}")
-        if isinstance(value, tuple):
-            raise CheckError(f"bench handover printed {figure} more than once")
+        value = single(measured["handover"], "handover", figure)
         results.append(compare(figure, handover_predicted(design, figure, corner), value, kind,
+                               tolerance))
+
+    # the whole block in the follower
+    for figure, bench, kind, tolerance in FOLLOWER:
+        if bench not in measured:
+            measured[bench] = simulator(bench, corner)
+        value = single(measured[bench], bench, figure)
+        results.append(compare(figure, block_predicted(design, figure, corner), value, kind,
                                tolerance))
     return results
 
@@ -242,7 +280,11 @@ def main(argv=None):
         design = json.load(handle)
 
     failed = []
-    results = run(design, args.corner)
+    try:
+        results = run(design, args.corner)
+    except CheckError as error:
+        print(f"check: {error}")
+        sys.exit(1)
     for result in results:
         listed = result.figure in KNOWN_MISSES
         verdict = "ok" if result.passed else ("listed miss" if listed else "MISS")

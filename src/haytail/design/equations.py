@@ -108,3 +108,41 @@ def pole(conductance, capacitance):
     if conductance <= 0 or capacitance <= 0:
         raise ValueError("a pole needs positive conductance and capacitance")
     return conductance / (2 * math.pi * capacitance)
+
+
+def cascode_resistance(gm, gmb, ro, r_source):
+    """Resistance into a cascode's drain: ro + Rs + (gm + gmb) ro Rs."""
+    if ro <= 0 or r_source <= 0:
+        raise ValueError("resistances must be positive")
+    return ro + r_source + (gm + gmb) * ro * r_source
+
+
+def dc_gain(gm, r_out):
+    """A0 = Gm Rout."""
+    return gm * r_out
+
+
+def unity_gain_frequency(gm, c_load, c_out):
+    """UGB = Gm / (2 pi (CL + Cout)), in Hz."""
+    if c_load + c_out <= 0:
+        raise ValueError("the output needs a positive capacitance")
+    return gm / (2 * math.pi * (c_load + c_out))
+
+
+def mirror_doublet(frequency, poles, loop=0.0):
+    """Gm(f) / Gm of a pair whose one half reaches the output through a mirror.
+
+    The mirror path H has the poles given (Hz). Without a tail loop the two halves
+    add as (1 + H) / 2, a pole-zero doublet. A loop that senses the mirrored half
+    with loop gain T(f) holds that half's current, and leaves 1 - (1 - H) / (2 (1 + T)).
+    """
+    s = 1j * np.asarray(frequency, dtype=float)
+    mirror = 1.0
+    for pole in poles:
+        mirror = mirror / (1 + s / pole)
+    return 1 - (1 - mirror) / (2 * (1 + loop))
+
+
+def follower_margin(lags):
+    """Phase margin (deg) of a one-pole follower: 90 deg less the other lags at the UGB."""
+    return 90.0 - sum(lags)

@@ -179,7 +179,8 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=N
     c_gate = c_mim + ms.cgg + partner.cdb + pullup.cdb + partner.cgd + pullup.cgd
     a = eq.current_amp_gain(ms.gm, 1 / partner.gds, 1 / pullup.gds)
     k = 1 / amp_fingers
-    t0 = eq.loop_gain(a, k)
+    beta = eq.BETA * sensed_share(table, temp, d, mirror, ib)
+    t0 = eq.loop_gain(a, k, beta)
     dominant = eq.pole(1 / r_gate, c_gate)
 
     # every other pole in the loop; the sensed gate carries both mirror devices and the copy
@@ -198,7 +199,7 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=N
     lag = eq.extra_lag(fc, list(poles.values()))
     gain_10k = abs(eq.loop_response(1e4, t0, dominant, list(poles.values())))
     ro = 1 / ms.gds
-    rof = eq.output_resistance(0.0, a, ro, k)
+    rof = eq.output_resistance(0.0, a, ro, k, beta)
     c_s = eq.source_capacitance(2 * half.csb, 2 * switch.csb, ms.cdb)
     return {
         "itail": i_tail, "itail_ratio": i_tail / iref, "a": a, "k": k, "t0": t0,
@@ -206,8 +207,22 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=N
         "dominant": dominant, "crossover": fc, "pm": pm, "lag": lag, "gain_10k": gain_10k,
         "poles": poles, "c_gate": c_gate, "c_mim": c_mim, "c_s": c_s,
         "v_tail": v_tail, "v_gate": v_gate, "v_dp": v_dp, "v_sense": vdd - mirror.vgs,
-        "gm_ms": ms.gm, "sign": loop_sign(d),
+        "gm_ms": ms.gm, "sign": loop_sign(d), "beta": beta,
     }
+
+
+def sensed_share(table, temp, devices, mirror, ib):
+    """Part of the sensed half's signal current that its mirror device carries.
+
+    The floating IB device has its source on the bottom mirror's gate, so a change of
+    that gate moves the floating current as well, and the P half's signal splits
+    between the mirror device (gm) and the floating device (gm + gmb). The top
+    mirror's gate sees only the floating device's drain.
+    """
+    if "float" not in devices:
+        return 1.0
+    floating = bias(table, devices["float"], temp, ib, vds=0.3, vsb=mirror.vgs)
+    return mirror.gm / (mirror.gm + floating.gm + floating.gmb)
 
 
 def follower_gain(half):
@@ -282,6 +297,10 @@ def assemble(config, fold_config, fold_result):
                            cascode=fold_config["devices"][sides["cascode"]],
                            sink=fold_result[sides["sink"]],
                            sink_cascode=fold_config["devices"][sides["sink_cascode"]])
+
+    # the floating IB's source sits on the bottom mirror's gate, so it shares the P loop's signal
+    if polarity == "p" and "float" in fold_config["devices"]:
+        loop["devices"]["float"] = fold_config["devices"]["float"]
     for role, spec in loop["devices"].items():
         for key in ("device", "l"):
             if key not in spec:
