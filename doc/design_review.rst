@@ -12,7 +12,8 @@ found by the single-device runs of the hand sizing of the input pairs, H3
 while the N tail was built, and L1 by extracting the drawn pair cells. Rows
 T1 to T5 come from a third reading before the P loop, the handover and the
 summing stage, backed by single-device operating points and a 30-sample
-mismatch run. T1 to T4 are in the table, and T5 is added with the bias cell. The plan was fixed for
+mismatch run, and B1 to B3 were found while the floating IB and the bias cell
+were built and the whole block was first simulated. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -36,10 +37,12 @@ every row without easing any requirement or limit of the specification.
      - The fold has a mirror on each half, P-type on top for the N pair and
        N-type at the bottom for the P pair. Each loop senses the diode-side
        device of its own mirror.
-     - The tail bench sweeps each tail over VCM with the other loop's Iref at
-       zero. The N tail stays within 0.1 % of its 0.9 V value up to 1.5 V at
-       every corner (N tail report), and the P tail within 0.12 % from 0.1
-       to 0.6 V (P tail report).
+     - The tail bench sweeps each tail over VCM with the other pair off. The
+       N tail stays within 0.1 % of its 0.9 V value up to 1.5 V at every
+       corner (N tail report), and the P tail within 0.12 % from 0.1 to
+       0.6 V (P tail report). Since the floating IB (B3) the other pair is
+       turned off by its switch rather than by its Iref, and both tails still
+       stay within 0.1 % over the sweep.
    * - R2. Both tail loops were positive feedback
      - In the N tail a rising Itail raised the top diode current, the 1:1 copy
        pushed more into the current amplifier and the gate of Ms went up. The
@@ -252,12 +255,16 @@ every row without easing any requirement or limit of the specification.
      - The loop and tailloop benches run at every VCM point of the cmrr row
        as the project's own gating rows. The fold and mirror poles are sized
        against the highest UGB over VCM.
-     - The tailloop bench runs at VCM 0.6 V and at the handover's centre as
-       the project's rows ``tail_loop_pm_06`` and ``tail_loop_pm_half``: at
-       least 47.1 deg and 47.9 deg over the 15 corners on the schematics
-       (exit band report), pending only until the cells they hold are drawn.
-       The follower's loop bench over VCM is not built yet, pending as
-       ``haytail:bench:loop_over_vcm``.
+     - The loop and tailloop benches run on ``haytail_ota`` at all 13 VCM
+       points of the cmrr row as the project's rows ``dc_gain_vcm``,
+       ``ugb_vcm``, ``phase_margin_vcm`` and ``tail_loop_pm_vcm``. Over the 15
+       corners on the schematic the follower keeps at least 81.2 deg, 849 kHz
+       and 65.5 dB, and both tail loops at least 57.3 deg. The UGB moves by
+       less than 4 % over VCM, because the N pair carries nearly all of Gm
+       from 0.6 to 1.2 V (report "The whole OTA at every corner"). The
+       tailloop_cells bench at the handover's centre (``tail_loop_pm_half``)
+       keeps at least 57.9 deg. Each row is pending only until the cells it
+       holds are drawn.
    * - S2. A static offset breaks 80 dB inside a handover
      - At 27 C and VCM 0.70 V, Gm is about 17 uS and falls by about 80 uS/V,
        so an input offset Vos gives a relative common-mode gain of Vos times
@@ -313,11 +320,14 @@ every row without easing any requirement or limit of the specification.
        Itail/2 + IB to at least 150 mV at every corner. The floating nfet's
        gate from a replica at equal current density comes with the complete
        summing stage.
-     - The tail bench prints the headroom with both loops closed: 224 mV at
-       ss, −40 C (224 mV predicted, 1.8 − 0.992 − 0.584 V by hand) and at
-       least that at every other corner (P tail report). The floating IB and
-       IB_float/IB_copy are not built yet, pending as
-       ``haytail:cells:ht_fold``.
+     - The op bench on ``haytail_ota`` prints the headroom and
+       IB_float/IB_copy for each loop as the project's rows
+       ``float_headroom`` (at least 150 mV) and ``float_ratio`` (0.9 to 1.1):
+       at least 224 mV at ss, −40 C (224 mV predicted, 1.8 − 0.992 − 0.584 V
+       by hand) and 0.950 to 1.070 over the 15 corners on the schematic
+       (report "The whole OTA at every corner"). The floating nfet is two
+       5/4 fingers, and its replica one finger on a copy of the bottom diode
+       branch, cascode included (B1).
    * - T3. Each tail moved by about 16 % sigma under mismatch
      - The sensed device and its copy were single 5/0.5 fingers, about 8 %
        sigma, and subtracting IB doubles the relative error, so a tail moved
@@ -363,6 +373,72 @@ every row without easing any requirement or limit of the specification.
        on the share at every corner. A separate gate node for the P
        switches met the share in a run outside the plan, at the cost of a
        Gm dip below 0.6 V, and needs its own review before it is built.
+   * - T5. The supply budget left out the output branch and counted the IB
+       sinks twice
+     - Before any bias branch the block draws about 5.2 uA (IBIAS 0.2, tails
+       1.6, fold 0.8, copies 1.6, Iref branches 0.8, k·Iref 0.2), and with
+       bias references of 0.4 uA each it comes to 6.7 to 7.4 uA, not about 6.
+     - moderate
+     - The budget lists those items and bounds each bias branch at 0.1 uA.
+       Built with units of 0.1 uA. The loops' IB sinks are four units each
+       and copy the two reference diodes directly, so no IB reference branch
+       is drawn. Only the floating-IB replica draws 0.2 uA, because one
+       bottom-mirror finger carries 0.2 uA. The P loop's k of 1/2 (B2) adds
+       0.1 uA.
+     - The op bench on ``haytail_ota`` over the 15 corners on the schematic
+       gives 5.89 to 6.08 uA, against 5.90 uA predicted item by item and the
+       specification's 8 uA. The supply_current row is judged on the
+       schematic until the block is drawn.
+   * - B1. A diode replica of the bottom mirror left the floating IB 15 to
+       22 % low at −40 C
+     - Found when the floating IB was first simulated. With the replica's
+       bottom device diode-connected, its drain sat near 0.55 V while the
+       bottom mirror's sat near 0.13 V at −40 C. The mirror's gate therefore
+       stood above the replica's, the floating device's VGS fell, and
+       IB_float/IB_copy was 0.78 to 0.85 at the five −40 C corners, with
+       both tails up to 12 % high.
+     - serious
+     - The replica copies the whole bottom diode branch. The floating
+       device's diode sits on the drain of a cascode copy, and the mirror
+       copy's gate is that drain, so it sits at the mirror's drain voltage.
+     - The op bench over the 15 corners gives IB_float/IB_copy of 0.950 to
+       1.070 and both tails within 7.4 % of 0.8 uA.
+   * - B2. The floating IB takes a third of the P loop's sensed signal
+     - Found when the tail loops were first broken on the block. The floating
+       nfet's source sits on the bottom mirror's gate, so the P half's
+       signal splits between the bottom mirror device (gm) and the floating
+       device (gm + gmb), and the P loop senses about 0.63 of it. Its loop
+       gain at 1 Hz fell by 3.9 dB against the separate IB sinks, and the
+       sizing, which took beta at 1/2, overstated the P loop's gain at
+       10 kHz. The N loop's sensed device sees only the floating device's
+       drain and is not affected.
+     - moderate
+     - The loop prediction takes beta as 1/2 times that share for the P loop
+       (``haytail.design.tail.sensed_share``). By the sizing's rule the P
+       loop then takes k = 1/2 with two MIM units, since k = 1/4 leaves a
+       predicted loop gain of 48 at 10 kHz at fs, 85 C against 50.
+     - The prediction test holds the P loop's margin, Rof and A at tt_27
+       within their tolerances, and the tailloop bench gives the P loop at
+       least 57.3 deg at every corner and VCM. A unit test holds the share
+       against the gm/ID tables.
+   * - B3. The floating IB follows the P tail's current
+     - Found on the tail bench. The floating device's replica assumes the
+       bottom mirror at Itail/2 + IB, so with the P loop's Iref at zero the
+       bottom mirror's gate falls, the floating IB rises by about half, and
+       the N tail falls to 0.417 uA at tt_27. In the block the P tail does
+       not stop, because its switch keeps it flowing outside the P pair's
+       range, but a P tail that is off through a fault moves the N tail with
+       it.
+     - moderate
+     - None in the circuit. The floating IB is the plan's fix for S2, and any
+       floating element between the two mirror gates depends on both. The
+       tail bench turns a pair off by its switch, as the block does, so that
+       the compliance and independence sweeps keep the other tail at its
+       value. Start-up from a VDD ramp is a row of its own.
+     - The tail bench over VCM with the other pair off by its switch keeps
+       both tails within 0.1 % of their value at 0.9 V (N) and 0.5 V (P) at
+       every corner. The op bench's start-up from a VDD ramp settles every
+       current within 1 % by 11.6 us at every corner (row ``start_up``).
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
@@ -426,13 +502,12 @@ every row without easing any requirement or limit of the specification.
        cells" gives the capacitances, every corner and a hand check.
 
 ``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
-``signoff run``, and each holds its own common-mode row (L1). Both tail loops
-and both mirrors' diode and output branches of the summing stage are sized,
-netlisted and run on their schematics (R1, R2, R7, S3, H3 and T1 to T3 above),
-and so is the switch-gate replica of ``ht_bias`` with the handover (T4).
-No other part of the OTA exists yet, and the tests and runs in the last column
-that name a pending key have not been run. Each of them stands in
-``signoff/pending`` under the key given.
+``signoff run``, and each holds its own common-mode row (L1). Both tail loops,
+the summing stage with its floating IB and the bias cell are sized and
+netlisted, and the whole block ``haytail_ota`` runs on their schematics (R1,
+R2, R7, S1, S3, H3, T1 to T5 and B1 to B3 above). None of them is drawn yet,
+and the tests and runs in the last column that name a pending key have not
+been run. Each of them stands in ``signoff/pending`` under the key given.
 
 Changes to the architecture
 ---------------------------

@@ -8,16 +8,16 @@ haytail sizes a low-voltage, high-CMRR operational transconductance amplifier fo
 | --- | --- | --- |
 | `ht_pair_n` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | nfet_01v8 pair (80/1 a half) and its tail current switch, common-centroid, dummies, P+ guard ring |
 | `ht_pair_p` | drawn, clean in DRC, LVS and extraction, its own common-mode row met | pfet_01v8 pair (200/1 a half) and its tail current switch, common-centroid, dummies, N+ ring in the well and an outer P+ ring |
-| `ht_tail_n` | sized and netlisted, not drawn | tail transistor Ms, current amplifier with a 1:4 partner and 100 fF MIM at the gate of Ms, cascoded 1:1 feedback copy and IB sink |
-| `ht_tail_p` | sized and netlisted, not drawn | the same in the other polarity, from the same template |
-| `ht_fold` | both mirrors' diode and output branches netlisted, the floating IB not built | P-type top and N-type bottom mirrors of the summing stage, sized for 3 % sigma and 150 mV of floating-IB headroom |
-| `ht_bias` | not built | bias from the IBIAS pin |
-| `haytail_ota` | not built | the block that is signed off |
+| `ht_tail_n` | sized and netlisted, not drawn | tail transistor Ms, current amplifier with a 1:4 partner and one 100 fF MIM at the gate of Ms, cascoded 1:1 feedback copy and IB sink |
+| `ht_tail_p` | sized and netlisted, not drawn | the same in the other polarity, from the same template, with a 1:2 partner and two MIM units |
+| `ht_fold` | netlisted, not drawn | P-type top and N-type bottom mirrors of the summing stage with low-voltage cascodes, sized for 3 % sigma and 150 mV of floating-IB headroom, one floating nfet between the two diode branches and its replica |
+| `ht_bias` | netlisted, not drawn | IBIAS reference diodes and their copies, both cascode gates and the switch-gate replica |
+| `haytail_ota` | netlisted from instances of the cells above, its rows met on the schematic at every corner, not drawn | the block that is signed off |
 
 Every item that is not built or not met stands in `signoff/pending` with its reason. The parts not built yet must keep these rules, from the design review (rows S1, S2 and H2):
 
-- The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows. The fold and mirror poles are sized against the highest UGB over VCM, which is where both pairs conduct.
-- One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT. The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
+- The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows (built: `dc_gain_vcm`, `ugb_vcm`, `phase_margin_vcm` and `tail_loop_pm_vcm`).
+- One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT (built). The CMRR equation carries the term Vos·dln(Gm)/dVCM, and the systematic offset stays below 20 uV through both handovers.
 - The P switch hands over near VCM 0.68 V, below the P pair's exit at sf, −40 C (0.699 V in the hand sizing's `make hand-sizing` run).
 
 Ports of each pair cell:
@@ -42,6 +42,16 @@ Ports of `ht_tail_n` and `ht_tail_p`:
 | IREF | Iref is drawn out of this pin in the N loop and pushed into it in the P loop; the loop holds Itail = 2 Iref |
 | VDD, VSS | supplies |
 
+Ports of `haytail_ota`, in this order:
+
+| port | meaning |
+| --- | --- |
+| VDD | 1.8 V supply |
+| VSS | ground and the one substrate tie |
+| INP, INN | non-inverting and inverting inputs |
+| OUT | output, where both output branches meet |
+| IBIAS | reference current sunk into the block from VDD, 0.2 uA nominal; also the gate of the N loop's IB sink |
+
 Ports of `ht_fold`:
 
 | port | meaning |
@@ -49,9 +59,21 @@ Ports of `ht_fold`:
 | DPN, DNN | drains of the N pair, into the top mirror's diode and output sides |
 | DPP, DNP | drains of the P pair, into the bottom mirror's diode and output sides |
 | OUT | output, where both output branches meet |
-| SENSEN, SENSEP | gates of the top and bottom mirrors, sensed by the N and P loops |
+| SENSEN, SENSEP | gates of the top and bottom mirrors, sensed by the N and P loops; the floating IB runs from SENSEN into SENSEP |
 | VCASP, VCASN | gates of the P and N cascodes |
-| NBIAS, PBIAS | gates of the IB devices of the top and bottom diode branches |
+| IFLOAT | the floating-IB replica's current, pushed in from `ht_bias`; the floating device carries twice it |
+| VDD, VSS | supplies |
+
+Ports of `ht_bias`:
+
+| port | meaning |
+| --- | --- |
+| IBIAS | the reference current into a diode of two N units (0.1 uA a unit), which the N loop's IB sink copies |
+| PBIAS | a diode of one P unit, fed by one N unit, which the P loop's IB source copies |
+| IREFN, IREFP | Iref drawn out of the N loop and pushed into the P loop, 0.4 uA each |
+| IFLOAT | 0.2 uA pushed into the fold's floating-IB replica |
+| VSW | both switch gates: the replica of the N pair's unit on a copy of Ms, fed 0.1 uA |
+| VCASP, VCASN | cascode gates, each from a branch of 0.1 uA |
 | VDD, VSS | supplies |
 
 ## Setting up and running
@@ -63,7 +85,7 @@ make
 make test
 ```
 
-`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the summing stage's mirrors, both tail loops and the handover, renders the cell netlists, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
+`make` makes a Python venv in `.venv`, sweeps the gm/ID tables, sizes the summing stage's mirrors, both tail loops, the handover and the bias cell, renders the cell netlists and the whole block, draws the layouts into `build/gds`, reads each GDS back against its grid placement, runs the guard-ring check and runs every bench at tt_27, on the schematics except for pair_cm, which runs on the extracted pair cells. `make test` runs the tests with pytest, among them the prediction test. `make signoff` runs the sign-off of the whole block, and `.ci/run` is what CI runs.
 
 | target | does |
 | --- | --- |
@@ -72,8 +94,8 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail, tailloop and handover benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; tailloop and handover run through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while a row waits for the whole block or stands as a listed miss |
-| `make prediction-test` | both tails' and the handover's predictions against ngspice at tt_27 |
+| `make sim` | the tail, op, loop, tailloop, tailloop_cells and handover benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; handover runs through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while share_06 stands as a listed miss |
+| `make prediction-test` | both tails', the handover's and the whole block's predictions against ngspice at tt_27 |
 | `make mismatch-check` | each chosen mirror and IB sink against a 40-sample Monte Carlo of its pair |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
 | `make pair-report` | `reports/pair_symmetry.md` from the last `make signoff`, with its hand check |
@@ -131,18 +153,31 @@ Both tail loops are then sized by the same code from one sizing file each (`sizi
 
 The handover is sized with the loops (`sizing/handover.toml`, `haytail.design.handover`). Both switch gates sit on one node from a replica in `ht_bias`: fingers of the N pair's unit, diode-connected, carrying 0.1 uA on a copy of Ms whose gate is on VDD, so that the node follows the N pair's exit over the corners. The sizing predicts from the tables, VSB included, each pair's exit (the common mode at which a pair half carries its current with its source on its rail), the gate node, and at VCM 0.6 V the split of each side's current between its pair half and its switch half, from which come the fading pair's share of Gm, df/dVCM and the handover's centre. It takes the replica with the least margin that keeps the gate node at least 10 mV above the N exit and 150 mV below the P exit at every corner. The replica is chosen before the loops, because the tailloop bench takes both switch gates from it, and each loop is sized at the replica's gate node at each corner. After the loops, the sizing tries wider N pairs, each with its own replica, and takes the narrowest that keeps the share at 5 % at every corner if the N loop's sizing rule still finds a candidate for it. Otherwise the drawn width stays. The gm/ID tables are swept to VSB 0.9 V for this, because the P pair's source sits up to 0.65 V from VDD at 0.6 V.
 
-`make prediction-test` runs the tail, tailloop and handover benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
+The bias cell and the floating IB are sized from `sizing/bias.toml` (`haytail.design.bias`). IBIAS runs in a diode of two N units (nfet 5/4, 0.1 uA a unit), and one N unit draws the P reference out of a diode of one P unit (pfet 5/4). Each output is a whole number of units of one of the two references, so that every bias branch but the two Iref copies and the floating-IB replica draws 0.1 uA. The loops' IB sinks are four units each (the fold's sizing holds them at the unit density), so their gates are the two reference diodes themselves. The floating IB is one nfet of two 5/4 fingers from the top mirror's gate to the bottom one's. Its gate comes from a replica in `ht_fold`: a diode of one finger of the floating device on a copy of the bottom diode branch, mirror finger and cascode included, fed 0.2 uA, so that both replica devices run at the densities of the devices they copy and the mirror copy sits at the mirror's drain voltage. Without the cascode in the replica, the bottom mirror's lower drain voltage raised its gate, and the floating IB fell to 0.78 to 0.85 of its copies at −40 C. The P cascode gate is a diode of the cascode's finger on a stack of four P units in series whose gates share it, which holds the top mirror's drain 0.12 to 0.18 V from VDD. An nfet stack of that kind gives only about 0.1 V, so the N cascode gate is one narrow, long diode (0.42/16), which holds the bottom mirror's drain 0.12 to 0.20 V above VSS.
+
+Because the floating device's source sits on the bottom mirror's gate, the P pair's signal current splits between the bottom mirror device (gm) and the floating device (gm + gmb), and the P loop senses only the mirror's part, about 0.63 at tt, 27 C. The loop prediction takes beta as one half times that share for the P loop. By its rule the P loop then takes k = 1/2 and two MIM units, because k = 1/4 leaves 48 of loop gain at 10 kHz at fs, 85 C against the 50 asked. The floating IB also follows the P tail's current: with the P loop's Iref at zero, the N tail falls to half, so the tail bench turns each pair off by its switch instead.
+
+The whole block is predicted last (`sizing/ota.toml`, `haytail.design.ota`) as the loop and op benches run it, a unity-gain follower at VCM 0.9 V with 1 pF on OUT. Only the N pair conducts there, so Gm is one N half's gm and the DC gain is Gm times the two output cascodes' resistances in parallel. The mirrors' drains are taken 150 mV from their rails at 27 C, where the cascode gates from `ht_bias` hold them, and the margin is scaled with absolute temperature. The tables step VDS by 0.1 V at that knee, so the output devices' gds is fitted through three swept points as a + b exp(−VDS/τ) instead of being blended. The UGB is Gm over the load plus the capacitance at OUT, which in the follower includes the input devices' gates on INN. The phase margin is 90 deg less the lag at the UGB of the pole at DNN and of the doublet that the DP half's path through the top mirror (DPN and SENSEN) makes. The N loop senses that half, and its loop gain near the UGB shrinks the doublet. The supply current is the sum of the bias cell's items at their nominal ratios.
+
+`make prediction-test` runs the tail, tailloop, handover, loop and op benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %, and for the whole block at VCM 0.9 V the gain within 3 dB, the UGB within 25 %, the follower's phase margin within 10 deg and the supply current within 10 %. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it.
 
 ## Benches
 
+The first three benches run the whole block as a unity-gain follower (OUT on INN) with 1 pF on OUT, and feed IBIAS from the same VDD source whose current they measure.
+
 | bench | prints |
 | --- | --- |
-| `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other loop's Iref at zero and its compliance edge (N below 0.9 V, P above 0.5 V), and the start-up of both loops (N figures first, suffixes `_n` and `_p`) |
-| `benches/tailloop.sp` (tailloop) | both pairs on one VCM (0.9 V unless a row sets `vcm`) with both switch gates on the replica's node; with `half=1` it first finds the handover's centre by a VCM ramp with 1 mV of differential input and prints it as `vcm_half`. Each loop is broken in turn at its tail node by two injections: `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/op.sp` (op) | the supply current `idd` in uA, each tail, each Iref, the floating IB and both IB copies, the floating IB's headroom, both cascode gates, the switch-gate node, the top and bottom mirrors' drain margins, `ib_ratio` (the floating IB over each loop's copy, N first), and after a VDD ramp from 0 to 1.8 V in 10 us each current's last crossing of its 1 % band (`t_start`, the latest, in us) and its distance from the operating point at 100 us (`start_dev`, the worst) |
+| `benches/loop.sp` (loop) | the follower's loop broken between OUT and INN by two injections: `gain_db` at 1 Hz, `ugb` in kHz, `pm` and the phase at 1 Hz |
+| `benches/tailloop.sp` (tailloop) | each tail loop broken at the gate of its Ms: the gate is driven through a source in series with 1 F, and in a second run the amplifier's input node is held by 1 F, which leaves the gate's own load, so the loop gain is the ratio of the two source currents less one. `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
+| `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other pair off and its switch carrying that pair's tail, and its compliance edge (N below 0.9 V, P above 0.5 V), and the start-up of both loops (N figures first, suffixes `_n` and `_p`) |
+| `benches/tailloop_cells.sp` (tailloop_cells) | both pairs on one VCM (0.9 V unless a row sets `vcm`) with both switch gates on the replica's node; with `half=1` it first finds the handover's centre by a VCM ramp with 1 mV of differential input and prints it as `vcm_half`. Each loop is broken in turn at its tail node by two injections, with the same figures as tailloop, and then at the gate of Ms as tailloop breaks it (`gate_pm_n`, `gate_pm_p` and their crossovers and gains at 1 Hz) |
 | `benches/handover.sp` (handover) | both pairs, both loops and the summing stage with both switch gates on the replica's node, VCM ramped from 0.2 to 1.3 V at 0.1 V/ms: the gate node `vsw`, each tail's worst deviation from its 0.9 V value from 0.3 to 1.3 V (`dev_n`, `dev_p`), each pair's Gm for 1 mV of input less the zero-input drain difference, `gm_spread` within 0.6 to 1.2 V, `vcm_half`, `share_06`, `dfdv_06`, the allowed abs(Vos_n − Vos_p) = 5e-5 / dfdv_06 (`vos_allowed`), and with both switches off each pair's exit, where its tail leaves 1 % of its value at 0.9 V (N) or 0.5 V (P) (`n_exit`, `p_exit`) |
 | `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
-The tailloop bench runs on the tail, fold and bias cells; the specification's tail_loop_pm row is about the whole block, so it stays pending until the bench runs on `haytail_ota`. The project's own rows `share_06` (at most 0.05) and `gm_spread` (at most 1.25) on the handover bench, and `tail_loop_pm_06` and `tail_loop_pm_half` (at least 45 deg) on the tailloop bench at VCM 0.6 V and at the handover's centre, hold ht_bias, whose layout is not drawn, so they are judged on the schematics. The handover bench ramps VCM instead of sweeping it, because a DC sweep needs gmin stepping at every point in the simulator's HSPICE mode, about 0.5 s a point here. The ramp takes 10 ms a volt against loops that settle in about a microsecond, and at fs, −40 C and VCM 0.9 V it gave the N tail within 1e-6 of the DC operating point. `reports/tail_n.md` and `reports/tail_p.md` give both loops at every corner.
+The tail, tailloop_cells and handover benches run on the tail, fold and bias cells with ideal references: Iref, both IB copies' reference diodes, the floating IB's replica current (0.2 uA) and the cascode gates (0.55 and 0.75 V, as the sizing takes them), with the switch-gate node from `ht_bias` on its own 0.2 uA reference. tailloop_cells finds the handover's centre from the pairs' drain currents, which the whole block does not bring out, so the project's row `tail_loop_pm_half` stays on it. On tailloop_cells at tt_27 and at the handover's centre, the gate-node break gives both margins within 0.04 deg and both gains at 1 Hz within 0.01 dB of the tail-node break.
+
+The op bench reads currents from device probes of the tail, fold and bias cells, which only their schematics carry; once those cells are drawn, the op bench needs another way to read them. Every row on `haytail_ota` holds the block, which is not drawn, so signoff judges each on the schematic, and each stands pending for the layout alone. The project's own rows `share_06` (at most 0.05), `gm_spread` (at most 1.25) and `tail_loop_pm_half` (at least 45 deg) hold ht_bias likewise. The handover bench ramps VCM instead of sweeping it, because a DC sweep needs gmin stepping at every point in the simulator's HSPICE mode, about 0.5 s a point here. The ramp takes 10 ms a volt against loops that settle in about a microsecond, and at fs, −40 C and VCM 0.9 V it gave the N tail within 1e-6 of the DC operating point. `reports/ota.md` gives the whole block at every corner, and `reports/tail_n.md` and `reports/tail_p.md` both loops.
 
 ## Documents
 
@@ -152,6 +187,7 @@ The tailloop bench runs on the tail, fold and bias cells; the specification's ta
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
 | `reports/pair_symmetry.md` | each pair cell's extracted drain capacitances, its common-mode row at every corner and a hand check |
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
-| `reports/predictions.md` | the summing stage's mirrors and both tails' predicted figures at every corner |
+| `reports/predictions.md` | the summing stage's mirrors, both tails' predicted figures and the whole block's gain, UGB, follower margin and supply current at every corner |
 | `reports/tail_n.md`, `reports/tail_p.md` | each tail loop measured at every corner, the floating IB's headroom and the tails' spread under mismatch |
+| `reports/ota.md` | the whole block at every corner: supply current item by item, tails, floating IB, start-up, follower gain, UGB and margin, and both tail loops over VCM, with the predictions |
 | `reports/exit_band.md` | the handover at every corner: exits, gate node, share and slope at 0.6 V, Gm spread, tail flatness and both loops' margins at the handover, with the predictions and the attempts on the share |

@@ -54,3 +54,7 @@ A first netlist drew each multi-finger device as one kit instance with nf. At sf
 ## Not run
 
 Any run on an extracted netlist, the switch handover with its gate from a replica, the floating IB itself, and the bias cell. The benches' bias references are ideal sources.
+
+## Since these runs
+
+The tables above were run with a separate IB sink on each diode branch of the summing stage. The summing stage now carries one floating IB between its two diode branches, and the P loop senses about 0.63 of its half's signal, so it was sized again by its rule to k = 1/2 with two MIM units (design review B2). Both loops on the whole block, at every corner and every VCM of the cmrr row, are in the report "The whole OTA at every corner". The tables here were not run again.
