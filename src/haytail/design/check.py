@@ -192,29 +192,17 @@ def predicted(design, loop, figure, corner):
     return values[PREDICTED[figure]]
 
 
-def handover_predicted(design, figure, corner):
-    """One handover figure predicted at one corner."""
+def record_predicted(design, cell, what, figure, corner):
+    """One figure of a cell's predictions at one corner; `what` names them in a refusal."""
     try:
-        values = design["ht_bias"]["predictions"][corner]
+        values = design[cell]["predictions"][corner]
     except KeyError:
-        raise CheckError(f"the sizing record has no handover predictions at {corner}") from None
+        raise CheckError(f"the sizing record has no {what} at {corner}") from None
     value = values.get(figure)
     if value is None:
-        raise CheckError(f"the sizing record has no handover figure {figure} at {corner}")
-    return value
-
-
-def block_predicted(design, figure, corner):
-    """One figure of the whole block predicted at one corner."""
-    try:
-        values = design["haytail_ota"]["predictions"][corner]
-    except KeyError:
-        raise CheckError(f"the sizing record has no predictions of haytail_ota at {corner}") from None
-    value = values.get(figure)
-    if value is None:
-        raise CheckError(f"the sizing record has no haytail_ota figure {figure} at {corner}")
+        raise CheckError(f"the sizing record has no {what} figure {figure} at {corner}")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CheckError(f"the sizing record's haytail_ota {figure} at {corner} is not a number "
+        raise CheckError(f"the sizing record's {what} figure {figure} at {corner} is not a number "
                          f"({value!r})")
     return value
 
@@ -244,16 +232,17 @@ def run(design, corner, simulator=simulate):
     measured["handover"] = simulator("handover", corner)
     for figure, kind, tolerance in HANDOVER:
         value = single(measured["handover"], "handover", figure)
-        results.append(compare(figure, handover_predicted(design, figure, corner), value, kind,
-                               tolerance))
+        expected = record_predicted(design, "ht_bias", "handover predictions", figure, corner)
+        results.append(compare(figure, expected, value, kind, tolerance))
 
     # the whole block in the follower
     for figure, bench, kind, tolerance in FOLLOWER:
         if bench not in measured:
             measured[bench] = simulator(bench, corner)
         value = single(measured[bench], bench, figure)
-        results.append(compare(figure, block_predicted(design, figure, corner), value, kind,
-                               tolerance))
+        expected = record_predicted(design, "haytail_ota", "predictions of haytail_ota", figure,
+                                    corner)
+        results.append(compare(figure, expected, value, kind, tolerance))
     return results
 
 
