@@ -260,7 +260,7 @@ every row without easing any requirement or limit of the specification.
        ``ugb_vcm``, ``phase_margin_vcm`` and ``tail_loop_pm_vcm``. Over the 15
        corners on the schematic the follower keeps at least 81.2 deg, 849 kHz
        and 65.5 dB, and both tail loops at least 57.3 deg. The UGB moves by
-       less than 4 % over VCM, because the N pair carries nearly all of Gm
+       less than 5 % over VCM, because the N pair carries nearly all of Gm
        from 0.6 to 1.2 V (report "The whole OTA at every corner"). The
        tailloop_cells bench at the handover's centre (``tail_loop_pm_half``)
        keeps at least 57.9 deg. Each row is pending only until the cells it

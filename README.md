@@ -175,7 +175,7 @@ The first three benches run the whole block as a unity-gain follower (OUT on INN
 | `benches/handover.sp` (handover) | both pairs, both loops and the summing stage with both switch gates on the replica's node, VCM ramped from 0.2 to 1.3 V at 0.1 V/ms: the gate node `vsw`, each tail's worst deviation from its 0.9 V value from 0.3 to 1.3 V (`dev_n`, `dev_p`), each pair's Gm for 1 mV of input less the zero-input drain difference, `gm_spread` within 0.6 to 1.2 V, `vcm_half`, `share_06`, `dfdv_06`, the allowed abs(Vos_n − Vos_p) = 5e-5 / dfdv_06 (`vos_allowed`), and with both switches off each pair's exit, where its tail leaves 1 % of its value at 0.9 V (N) or 0.5 V (P) (`n_exit`, `p_exit`) |
 | `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
-The tail, tailloop_cells and handover benches run on the tail, fold and bias cells with ideal references: Iref, both IB copies' reference diodes, the floating IB's replica current (0.2 uA) and the cascode gates (0.55 and 0.75 V, as the sizing takes them), with the switch-gate node from `ht_bias` on its own 0.2 uA reference. tailloop_cells finds the handover's centre from the pairs' drain currents, which the whole block does not bring out, so the project's row `tail_loop_pm_half` stays on it. On tailloop_cells at tt_27 and at the handover's centre, the gate-node break gives both margins within 0.04 deg and both gains at 1 Hz within 0.01 dB of the tail-node break.
+The tail, tailloop_cells and handover benches run on the tail, fold and bias cells with ideal references: Iref, both IB copies' reference diodes, the floating IB's replica current (0.2 uA) and the cascode gates (0.55 and 0.75 V, as the sizing takes them), with the switch-gate node from `ht_bias` on its own 0.2 uA reference. tailloop_cells finds the handover's centre from the pairs' drain currents, which the whole block does not bring out, so the project's row `tail_loop_pm_half` stays on it. On tailloop_cells at the handover's centre, the gate-node break gives both margins within 0.04 deg and both gains at 1 Hz within 0.01 dB of the tail-node break at all 15 corners.
 
 The op bench reads currents from device probes of the tail, fold and bias cells, which only their schematics carry; once those cells are drawn, the op bench needs another way to read them. Every row on `haytail_ota` holds the block, which is not drawn, so signoff judges each on the schematic, and each stands pending for the layout alone. The project's own rows `share_06` (at most 0.05), `gm_spread` (at most 1.25) and `tail_loop_pm_half` (at least 45 deg) hold ht_bias likewise. The handover bench ramps VCM instead of sweeping it, because a DC sweep needs gmin stepping at every point in the simulator's HSPICE mode, about 0.5 s a point here. The ramp takes 10 ms a volt against loops that settle in about a microsecond, and at fs, −40 C and VCM 0.9 V it gave the N tail within 1e-6 of the DC operating point. `reports/ota.md` gives the whole block at every corner, and `reports/tail_n.md` and `reports/tail_p.md` both loops.
 

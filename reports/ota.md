@@ -34,7 +34,7 @@ The runs were made with ngspice 45 on the sources of the commit that added this 
 | fs_m40 | 5.92 | 0.797 | 0.859 | 0.406 / 0.407 | 0.378 | 0.372 / 0.397 | 1.015 / 0.950 | 278 | 0.639 / 0.787 | 135 / 135 |
 | fs_85 | 6.08 | 0.781 | 0.853 | 0.417 / 0.418 | 0.411 | 0.387 / 0.410 | 1.062 / 1.002 | 672 | 0.839 / 0.751 | 176 / 193 |
 
-The supply current is 5.89 to 6.08 uA against the specification's 8 uA. The N tail sits 0.1 to 3.1 % below its 0.8 uA and the P tail 5.4 to 7.4 % above it. Each Iref copy runs 1 to 4 % high, because its drain sits about 0.6 V above the reference diode's. The N loop's IB copy runs 3 to 7 % low, because its cascode holds its drain near 0.16 V, and the floating IB runs within 6 % of its 0.4 uA. A loop's tail is 2 (Iref + IB_copy − IB_float), which gives both figures within 0.3 %. The floating IB keeps at least 224 mV of headroom (ss_m40), and IB_float/IB_copy stays between 0.950 and 1.070, inside the project's row of 0.9 to 1.1. The cascode gates keep the top mirror's drain 116 to 176 mV below VDD and the bottom mirror's 118 to 197 mV above VSS.
+The supply current is 5.89 to 6.08 uA against the specification's 8 uA. The N tail sits 0.1 to 3.1 % below its 0.8 uA and the P tail 5.4 to 7.4 % above it. Each Iref copy runs 1 to 5 % high, because its drain sits about 0.6 V above the reference diode's. The N loop's IB copy runs 3 to 7 % low, because its cascode holds its drain near 0.16 V, and the floating IB runs within 7 % of its 0.4 uA. A loop's tail is about 2 (Iref + IB_copy − IB_float), which gives 0.790 uA (N) and 0.836 uA (P) at tt_27 against 0.784 and 0.849 uA measured. The rest is each loop's own copy error, an Itail/Iref of 1.966 (N) and 2.071 (P) on the tail bench with ideal references. The floating IB keeps at least 224 mV of headroom (ss_m40), and IB_float/IB_copy stays between 0.950 and 1.070, inside the project's row of 0.9 to 1.1. The cascode gates keep the top mirror's drain 116 to 176 mV below VDD and the bottom mirror's 118 to 197 mV above VSS.
 
 ### Start-up
 
@@ -80,7 +80,7 @@ Every current settles within 1.6 us of the ramp's end at every corner, and none 
 | fs_m40 | 68.7 | 1303 | 82.9 | 68.4 (1.2) | 1281 (0.7) | 81.2 (0.6) |
 | fs_85 | 67.5 | 886 | 84.0 | 66.8 (0.6) | 849 (0.6) | 83.4 (0.6) |
 
-The open-loop gain is 65.5 dB at the least (ff_85, VCM 0.6 V) against 60 dB, the UGB at least 849 kHz (fs_85, 0.6 V) against 100 kHz, and the phase margin at least 81.2 deg (ss_m40 and fs_m40, 0.6 V) against 55 deg. Over VCM the UGB moves by less than 4 %, because the N pair carries nearly all of Gm from 0.6 to 1.2 V, so the follower's margin stays flat as well (design review S1).
+The open-loop gain is 65.5 dB at the least (ff_85, VCM 0.6 V) against 60 dB, the UGB at least 849 kHz (fs_85, 0.6 V) against 100 kHz, and the phase margin at least 81.2 deg (ss_m40 and fs_m40, 0.6 V) against 55 deg. Over VCM the UGB moves by less than 5 %, because the N pair carries nearly all of Gm from 0.6 to 1.2 V, so the follower's margin stays flat as well (design review S1).
 
 ### Tail loops
 
@@ -102,9 +102,9 @@ The open-loop gain is 65.5 dB at the least (ff_85, VCM 0.6 V) against 60 dB, the
 | fs_m40 | 59.4 | 1.56 | 39.5 | 62.2 | 1.29 | 38.9 | 58.9 (0.75) | 57.8 (0.6) |
 | fs_85 | 63.6 | 1.09 | 37.5 | 70.0 | 0.93 | 36.8 | 62.4 (0.6) | 67.3 (0.6) |
 
-Both loops keep at least 57.3 deg (P, ss_m40, VCM 0.6 V) against the 45 deg of the tail_loop_pm row and its project row over VCM, and the loop transmission has a phase of 180 deg at 1 Hz at every corner and VCM, so both loops are negative. The loop gain at 10 kHz is at least 36.7 dB (68).
+Both loops keep at least 57.3 deg (P, ss_m40, VCM 0.6 V) against the 45 deg of the tail_loop_pm row and its project row over VCM, and the loop transmission has a phase of 180 deg at 1 Hz at every corner and VCM, so both loops are negative. The loop gain at 10 kHz is at least 36.7 dB (68) at every VCM.
 
-The tailloop bench breaks each loop at the gate of its Ms, because the tail node is inside the block and no series source can be put there. The gate is driven through a source in series with 1 F, and a second run holds the amplifier's input node with 1 F, which removes the partner's transconductance, the loop's only return path, and leaves the gate's own load. On the cell bench (`signoff sim signoff/haytail_ota.toml tailloop_cells --schematic --corner tt_27`), which breaks both loops at the tail node by two injections as well, the two ways agree within 0.04 deg of margin, 0.1 % of crossover and 0.01 dB of gain at 1 Hz, at VCM 0.9 V and at the handover's centre.
+The tailloop bench breaks each loop at the gate of its Ms, because the tail node is inside the block and no series source can be put there. The gate is driven through a source in series with 1 F, and a second run holds the amplifier's input node with 1 F, which removes the partner's transconductance, the loop's only return path, and leaves the gate's own load. On the cell bench (`signoff sim signoff/haytail_ota.toml tailloop_cells --schematic --corner tt_27`), which breaks both loops at the tail node by two injections as well, the two ways agree within 0.04 deg of margin, 0.1 % of crossover and 0.01 dB of gain at 1 Hz at the handover's centre at all 15 corners (`signoff sim signoff/haytail_ota.toml tailloop_cells --schematic`).
 
 The P loop runs at k = 1/2 with two MIM units, where it had k = 1/4 with one. The floating device's source sits on the bottom mirror's gate, so the P half's signal current splits between the bottom mirror device (gm) and the floating device (gm + gmb), and the P loop senses only about 0.63 of it. Its loop gain at 1 Hz fell by 3.9 dB on the cell bench when the floating IB replaced the separate sinks. The sizing now takes that share into the P loop's beta, and by its rule the P loop then needs k = 1/2, because k = 1/4 leaves a predicted loop gain of 48 at 10 kHz at fs_85 against the 50 asked.
 
