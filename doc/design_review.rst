@@ -408,7 +408,7 @@ every row without easing any requirement or limit of the specification.
        nfet's source sits on the bottom mirror's gate, so the P half's
        signal splits between the bottom mirror device (gm) and the floating
        device (gm + gmb), and the P loop senses about 0.63 of it. Its loop
-       gain at 1 Hz fell by 3.9 dB against the separate IB sinks, and the
+       gain at 1 Hz fell by 3.8 dB against the separate IB sinks, and the
        sizing, which took beta at 1/2, overstated the P loop's gain at
        10 kHz. The N loop's sensed device sees only the floating device's
        drain and is not affected.

@@ -106,7 +106,7 @@ Both loops keep at least 57.3 deg (P, ss_m40, VCM 0.6 V) against the 45 deg of t
 
 The tailloop bench breaks each loop at the gate of its Ms, because the tail node is inside the block and no series source can be put there. The gate is driven through a source in series with 1 F, and a second run holds the amplifier's input node with 1 F, which removes the partner's transconductance, the loop's only return path, and leaves the gate's own load. On the cell bench (`signoff sim signoff/haytail_ota.toml tailloop_cells --schematic --corner tt_27`), which breaks both loops at the tail node by two injections as well, the two ways agree within 0.04 deg of margin, 0.1 % of crossover and 0.01 dB of gain at 1 Hz at the handover's centre at all 15 corners (`signoff sim signoff/haytail_ota.toml tailloop_cells --schematic`).
 
-The P loop runs at k = 1/2 with two MIM units, where it had k = 1/4 with one. The floating device's source sits on the bottom mirror's gate, so the P half's signal current splits between the bottom mirror device (gm) and the floating device (gm + gmb), and the P loop senses only about 0.63 of it. Its loop gain at 1 Hz fell by 3.9 dB on the cell bench when the floating IB replaced the separate sinks. The sizing now takes that share into the P loop's beta, and by its rule the P loop then needs k = 1/2, because k = 1/4 leaves a predicted loop gain of 48 at 10 kHz at fs_85 against the 50 asked.
+The P loop runs at k = 1/2 with two MIM units, where it had k = 1/4 with one. The floating device's source sits on the bottom mirror's gate, so the P half's signal current splits between the bottom mirror device (gm) and the floating device (gm + gmb), and the P loop senses only about 0.63 of it. Its loop gain at 1 Hz fell from 44.0 to 40.2 dB on the cell bench at the handover's centre at tt_27 when the floating IB replaced the separate sinks, at the same k. The sizing now takes that share into the P loop's beta, and by its rule the P loop then needs k = 1/2, because k = 1/4 leaves a predicted loop gain of 48 at 10 kHz at fs_85 against the 50 asked.
 
 ## Crossings
 
