@@ -400,7 +400,7 @@ every row without easing any requirement or limit of the specification.
      - serious
      - The replica copies the whole bottom diode branch. The floating
        device's diode sits on the drain of a cascode copy, and the mirror
-       copy's gate is that drain, so it sits at the mirror's drain voltage.
+       copy's gate is that drain, so it sits near the mirror's drain voltage.
      - The op bench over the 15 corners gives IB_float/IB_copy of 0.950 to
        1.070 and both tails within 7.4 % of 0.8 uA.
    * - B2. The floating IB takes a third of the P loop's sensed signal

@@ -153,7 +153,7 @@ Both tail loops are then sized by the same code from one sizing file each (`sizi
 
 The handover is sized with the loops (`sizing/handover.toml`, `haytail.design.handover`). Both switch gates sit on one node from a replica in `ht_bias`: fingers of the N pair's unit, diode-connected, carrying 0.1 uA on a copy of Ms whose gate is on VDD, so that the node follows the N pair's exit over the corners. The sizing predicts from the tables, VSB included, each pair's exit (the common mode at which a pair half carries its current with its source on its rail), the gate node, and at VCM 0.6 V the split of each side's current between its pair half and its switch half, from which come the fading pair's share of Gm, df/dVCM and the handover's centre. It takes the replica with the least margin that keeps the gate node at least 10 mV above the N exit and 150 mV below the P exit at every corner. The replica is chosen before the loops, because the tailloop bench takes both switch gates from it, and each loop is sized at the replica's gate node at each corner. After the loops, the sizing tries wider N pairs, each with its own replica, and takes the narrowest that keeps the share at 5 % at every corner if the N loop's sizing rule still finds a candidate for it. Otherwise the drawn width stays. The gm/ID tables are swept to VSB 0.9 V for this, because the P pair's source sits up to 0.65 V from VDD at 0.6 V.
 
-The bias cell and the floating IB are sized from `sizing/bias.toml` (`haytail.design.bias`). IBIAS runs in a diode of two N units (nfet 5/4, 0.1 uA a unit), and one N unit draws the P reference out of a diode of one P unit (pfet 5/4). Each output is a whole number of units of one of the two references, so that every bias branch but the two Iref copies and the floating-IB replica draws 0.1 uA. The loops' IB sinks are four units each (the fold's sizing holds them at the unit density), so their gates are the two reference diodes themselves. The floating IB is one nfet of two 5/4 fingers from the top mirror's gate to the bottom one's. Its gate comes from a replica in `ht_fold`: a diode of one finger of the floating device on a copy of the bottom diode branch, mirror finger and cascode included, fed 0.2 uA, so that both replica devices run at the densities of the devices they copy and the mirror copy sits at the mirror's drain voltage. Without the cascode in the replica, the bottom mirror's lower drain voltage raised its gate, and the floating IB fell to 0.78 to 0.85 of its copies at −40 C. The P cascode gate is a diode of the cascode's finger on a stack of four P units in series whose gates share it, which holds the top mirror's drain 0.12 to 0.18 V from VDD. An nfet stack of that kind gives only about 0.1 V, so the N cascode gate is one narrow, long diode (0.42/16), which holds the bottom mirror's drain 0.12 to 0.20 V above VSS.
+The bias cell and the floating IB are sized from `sizing/bias.toml` (`haytail.design.bias`). IBIAS runs in a diode of two N units (nfet 5/4, 0.1 uA a unit), and one N unit draws the P reference out of a diode of one P unit (pfet 5/4). Each output is a whole number of units of one of the two references, so that every bias branch but the two Iref copies and the floating-IB replica draws 0.1 uA. The loops' IB sinks are four units each (the fold's sizing holds them at the unit density), so their gates are the two reference diodes themselves. The floating IB is one nfet of two 5/4 fingers from the top mirror's gate to the bottom one's. Its gate comes from a replica in `ht_fold`: a diode of one finger of the floating device on a copy of the bottom diode branch, mirror finger and cascode included, fed 0.2 uA. The floating device's copy and the mirror copy run at the densities of the devices they copy, and the mirror copy sits near the mirror's drain voltage, a little above it because the cascode copy runs at half its device's density. Without the cascode in the replica, the bottom mirror's lower drain voltage raised its gate, and the floating IB fell to 0.78 to 0.85 of its copies at −40 C. The P cascode gate is a diode of the cascode's finger on a stack of four P units in series whose gates share it, which holds the top mirror's drain 0.12 to 0.18 V from VDD. An nfet stack of that kind gives only about 0.1 V, so the N cascode gate is one narrow, long diode (0.42/16), which holds the bottom mirror's drain 0.12 to 0.20 V above VSS.
 
 Because the floating device's source sits on the bottom mirror's gate, the P pair's signal current splits between the bottom mirror device (gm) and the floating device (gm + gmb), and the P loop senses only the mirror's part, about 0.63 at tt, 27 C. The loop prediction takes beta as one half times that share for the P loop. By its rule the P loop then takes k = 1/2 and two MIM units, because k = 1/4 leaves 48 of loop gain at 10 kHz at fs, 85 C against the 50 asked. The floating IB also follows the P tail's current: with the P loop's Iref at zero, the N tail falls to half, so the tail bench turns each pair off by its switch instead.
 
