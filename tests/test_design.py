@@ -14,7 +14,6 @@ from haytail.design import equations as eq
 from haytail.design import fold, tail
 
 ROOT = Path(__file__).resolve().parents[1]
-TYPICAL_TABLE = ROOT / "build" / "tables" / "tt.npz"
 
 # the fold's choice of mirrors and sinks that the loops are assembled with
 FOLD_CHOICE = {
@@ -230,12 +229,6 @@ def test_garbled_table_fails(tmp_path):
 
 
 # prediction at the typical corner
-
-@pytest.fixture(scope="module")
-def typical_table():
-    if not TYPICAL_TABLE.is_file():
-        pytest.fail(f"no gm/ID table at {TYPICAL_TABLE}; `make tables` builds it")
-    return gmid.load("tt")
 
 
 @pytest.mark.parametrize("amp_fingers", tail.load_config()["search"]["amp_fingers"])

@@ -12,7 +12,6 @@ from haytail.design import equations as eq
 from haytail.design import bias, fold, handover, ota, tail
 
 ROOT = Path(__file__).resolve().parents[1]
-TYPICAL_TABLE = ROOT / "build" / "tables" / "tt.npz"
 
 # the fold's mirrors as sized, and the N loop's prediction at the tailloop bench's inputs
 MIRRORS = {
@@ -252,12 +251,6 @@ def test_corners_need_every_input():
 
 
 # prediction at the typical corner
-
-@pytest.fixture(scope="module")
-def typical_table():
-    if not TYPICAL_TABLE.is_file():
-        pytest.fail(f"no gm/ID table at {TYPICAL_TABLE}; `make tables` builds it")
-    return gmid.load("tt")
 
 
 def inputs(record):
