@@ -24,7 +24,7 @@ HAND_DECK := src/haytail/spice.py $(wildcard src/haytail/hand/*.py) src/haytail/
 DESIGN := build/design.json
 TYPICAL := tt_27
 
-.PHONY: all venv tables size netlists layout guard-rings sim prediction-test signoff pair-report test clean
+.PHONY: all venv tables size netlists layout guard-rings sim prediction-test signoff pair-report cmrr-report test clean
 
 all: tables size netlists layout guard-rings sim
 
@@ -75,6 +75,7 @@ sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml loop --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_cells --schematic --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic --corner $(TYPICAL)
 	$(PY) -m haytail.design.check --bench handover --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
 
@@ -89,6 +90,30 @@ prediction-test: netlists
 
 signoff: netlists layout guard-rings
 	$(SIGNOFF) run signoff/haytail_ota.toml
+
+# the cmrr row with its 40 samples at 0.9 V, 40 samples at 0.6 V at two corners, and the row on a
+# copy of the sources with the min-L fault planted. signoff sim exits 1 on the 0.6 V samples,
+# because it holds them to the cmrr_mismatch row's 60 dB, which is not their row; the report
+# reads every run it needs and fails on any that is missing.
+CMRR_FAULT := build/fault_min_l_cmrr
+CMRR_SIM := $(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic
+
+cmrr-report: netlists
+	$(CMRR_SIM) --out build/signoff/cmrr_row
+	-$(CMRR_SIM) --corner tt_27 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_tt_27
+	-$(CMRR_SIM) --corner fs_m40 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_fs_m40
+	rm -rf $(CMRR_FAULT)
+	mkdir -p $(CMRR_FAULT)/build
+	cp -r Makefile requirements.txt src sizing cells benches signoff tests $(CMRR_FAULT)/
+	cp -r build/tables $(DESIGN) $(CMRR_FAULT)/build/
+	patch -p1 -d $(CMRR_FAULT) < tests/faults/min_l_tail.patch
+	$(MAKE) --no-print-directory -C $(CMRR_FAULT) netlists VENV=$(CURDIR)/$(VENV)
+	-cd $(CMRR_FAULT) && $(CMRR_SIM) --out build/signoff/cmrr_row
+	$(PY) -m haytail.cmrr report --row build/signoff/cmrr_row/spec/cmrr \
+		--low tt_27 build/signoff/cmrr_low_tt_27/spec/cmrr \
+		--low fs_m40 build/signoff/cmrr_low_fs_m40/spec/cmrr \
+		--fault $(CMRR_FAULT)/build/signoff/cmrr_row/spec/cmrr \
+		--out reports/cmrr.md --plot reports/cmrr.png
 
 # the pair cells' drain capacitances and common-mode rows, from the last make signoff
 pair-report: venv
