@@ -13,7 +13,9 @@ while the N tail was built, and L1 by extracting the drawn pair cells. Rows
 T1 to T5 come from a third reading before the P loop, the handover and the
 summing stage, backed by single-device operating points and a 30-sample
 mismatch run, and B1 to B3 were found while the floating IB and the bias cell
-were built and the whole block was first simulated. The plan was fixed for
+were built and the whole block was first simulated. Rows U1 to U4 come from a
+fourth reading of the handover at VCM 0.6 V, backed by a schematic core of both
+pairs, both loops and the summing stage at 10 kHz. The plan was fixed for
 every row without easing any requirement or limit of the specification.
 
 .. list-table::
@@ -98,9 +100,11 @@ every row without easing any requirement or limit of the specification.
        size in the pair's common-centroid group. The handover bench sweeps
        VCM from 0.3 to 1.3 V with both switch gates on the replica's node,
        and both tails stay within 0.84 % of their 0.9 V value at every
-       corner (exit band report). The cmrr bench is not built yet, pending
-       as ``haytail_ota:spec:cmrr``, ``haytail_ota:spec:tail_loop_pm`` and
-       ``haytail:crossings``.
+       corner (exit band report). The cmrr bench on the whole block holds
+       at least 94.8 dB at the 13 VCM points and 15 corners on the
+       schematic (CMRR report), and the tailloop bench at least 57.3 deg at
+       every VCM (whole OTA report). Both rows wait for the block's layout,
+       and the crossings run is pending as ``haytail:crossings``.
    * - R5. The CMRR model would miss ngspice by far more than 6 dB
      - Gate and source of an input device move together under common mode,
        so Cgs carries no current, yet counting it made Cs about 1.0 pF
@@ -130,9 +134,15 @@ every row without easing any requirement or limit of the specification.
        listed as a miss with its figures if the clean design passes with
        margin. A second entry of the same patch is judged on DC tail flatness
        against prediction. The design is not weakened to make a fault catch.
-     - Not built yet, pending as ``haytail:fault:rof_factor``,
-       ``haytail:fault:min_l_cmrr``, ``haytail:fault:min_l_tail`` and
-       ``haytail:prediction_test``.
+     - Built. ``rof_factor`` fails the prediction test on DC Rof, and
+       ``min_l_tail`` fails it on the N tail's DC flatness. The same patch
+       as ``min_l_cmrr`` and ``min_l_cmrr_mismatch`` fails neither CMRR row
+       on the schematic: the row's least is 93.6 dB against 94.8 dB as
+       built, and the least of 40 samples at 0.9 V 65.7 dB against 68.1 dB
+       (CMRR report). signoff judges both entries only once the block is
+       drawn, because until then both rows fail without the fault; both
+       stand pending as ``haytail_ota:faults:min_l_cmrr`` and
+       ``haytail_ota:faults:min_l_cmrr_mismatch``.
    * - R7. The feedback copy sat at the wrong drain voltage
      - The P loop's nfet copy had its drain at the gate of Ms (about 0.9 V)
        while the copied device sat near 0.15 V, and an nfet 10/2 at 0.8 uA
@@ -277,7 +287,14 @@ every row without easing any requirement or limit of the specification.
      - Both diode branches are fed from one floating IB. The term
        Vos·dln(Gm)/dVCM is added to the CMRR equation and its budget, and
        systematic offset is held below 20 uV through both handovers.
-     - Not built yet, pending as ``haytail:offset_cmrr``.
+     - The floating IB is built (B1 to B3). The cmrr bench prints Vos_sys
+       and d ln(Gm)/dVCM at every VCM and corner. Vos_sys is at most 252 uV in
+       magnitude on the schematic, set by the DC gain at the follower's DC
+       point (U4), and Vos_sys · abs(d ln(Gm)/dVCM) is at most 16.8e-6
+       against the plan's 5e-5 (CMRR report). The 20 uV bound was written
+       for two handovers inside the row, which the one-node plan removed
+       (T4, U1). The offset predictions are pending as
+       ``haytail:offset_cmrr``.
    * - S3. The Rof formula ignores the 1:k partner and β
      - With k = 1/20 and β = 1/2 the loop gain is A/40, and the DC Rof that
        the tail bench measures is about (1 + β k A) ro, some 32 dB below
@@ -307,9 +324,11 @@ every row without easing any requirement or limit of the specification.
      - A 40-sample fixed-seed ngspice run of each chosen pair
        (``make mismatch-check``) measures 2.71 % on top (2.96 % predicted),
        2.76 % at the bottom (2.71 %), and 2.04 % and 2.43 % for the two IB
-       sinks (2.30 % and 2.69 %). The offset and mismatch CMRR predictions
-       are not built yet, pending as ``haytail:offset_cmrr`` and
-       ``haytail_ota:spec:cmrr_mismatch``.
+       sinks (2.30 % and 2.69 %). The cmrr bench's 40 fixed-seed samples at
+       tt, 27 C and VCM 0.9 V give a least of 68.1 dB and a median of
+       75.4 dB on the schematic against the row's 60 dB (CMRR report). The
+       offset and mismatch CMRR predictions are pending as
+       ``haytail:offset_cmrr``.
    * - T2. The floating IB has 62 to 95 mV of headroom at the cold corners
      - At ss, −40 C the floating element between the top and bottom mirror
        gates had 1.8 V − 1.098 V − 0.640 V = 62 mV with one 5/0.5 finger a
@@ -371,8 +390,8 @@ every row without easing any requirement or limit of the specification.
        is at most 1.046, both tails stay within 0.84 % of their 0.9 V value
        from VCM 0.3 to 1.3 V, and the predictions hold the bench within 6 %
        on the share at every corner. A separate gate node for the P
-       switches met the share in a run outside the plan, at the cost of a
-       Gm dip below 0.6 V, and needs its own review before it is built.
+       switches met the share in a run outside the plan, and the fourth
+       reading showed that it fails the cmrr row (U1), so it is not built.
    * - T5. The supply budget left out the output branch and counted the IB
        sinks twice
      - Before any bias branch the block draws about 5.2 uA (IBIAS 0.2, tails
@@ -439,6 +458,72 @@ every row without easing any requirement or limit of the specification.
        both tails within 0.1 % of their value at 0.9 V (N) and 0.5 V (P) at
        every corner. The op bench's start-up from a VDD ramp settles every
        current within 1 % by 11.6 us at every corner (row ``start_up``).
+   * - U1. The two-node handover fails the cmrr row at nominal
+     - At fs, −40 C and VCM 0.6 V with OUT held at 0.9 V, one gate node gave
+       87.7 dB on the reviewers' core and a P node 63 mV lower 72.2 dB
+       (76.2 against 105.0 dB at ss, −40 C). The P pair is gone there, but
+       the N pair still hands part of its tail to its own switch, so
+       d ln(Gm)/dVCM is 2.1 per volt instead of a cancelled 0.3. The share
+       row passes the variant that fails and fails the one that passes.
+     - serious
+     - One gate node is kept and the second is not built; a wider P switch
+       acts the same way. The share at 0.6 V is printed and its miss stays
+       listed, and the handover is judged by the cmrr row at 0.59 to 0.61 V
+       at the five −40 C corners.
+     - The cmrr bench on the whole block with one node: between 0.59 and
+       0.61 V at the −40 C corners the least is 88.0 dB at the follower's
+       DC point and 83.6 dB with OUT held at 0.9 V (both fs, −40 C, 0.59 V),
+       and the cmrr row's least is 94.8 dB (fs, 27 C, 0.6 V), on the
+       schematic (CMRR report). The share's miss stands as
+       ``haytail_ota:spec:share_06/schematic``.
+   * - U2. Gm is not flat at 0.6 V cold, so the fold's offset reaches the
+       output
+     - With one node, d ln(Gm)/dVCM at 0.6 V is +0.32 (fs), −0.40 (tt),
+       −0.44 (sf) and −0.52 per volt (ff) at −40 C, four to seven times the
+       body-effect slope, and the CM gain is Vos_sys · d ln(Gm)/dVCM within
+       0.5 dB of the core's runs. The fold's offset current does not depend
+       on how the tail splits between pair and switch, so it does not drop
+       out, and a Gm spread of 1.046 hides the local slope.
+     - serious
+     - The budget line is Vos_sys · abs(d ln(Gm)/dVCM) ≤ 5e-5 at every VCM
+       of the row. The cmrr bench prints both factors, with the slope from
+       points 10 mV either side.
+     - The cmrr bench gives +0.417 (fs), −0.403 (tt), −0.501 (sf) and
+       −0.523 per volt (ff) at 0.6 V, −40 C, and the product is at most
+       16.8e-6 at every VCM and corner. At fs, −40 C, 0.6 V the product
+       gives 95.5 dB against the bench's 97.0 dB, a hand check that
+       ``make cmrr-report`` holds within 2 dB (CMRR report).
+   * - U3. Under mismatch the N pair's own switch halves set the CMRR at
+       0.6 V cold
+     - 2 mV on one N switch half gave 44.2 dB at fs, −40 C and 47.4 dB at
+       ss, −40 C, VCM 0.6 V, with one node or two, because the N pair still
+       shares its tail with its switch there. No row of the specification
+       judges mismatch at 0.6 V, and resizing the switches moves the half
+       point with the gate node.
+     - moderate
+     - None that the specification needs. The CMRR of 40 samples at 0.6 V
+       at tt, 27 C and fs, −40 C is printed beside the row's 0.9 V figure.
+     - 40 fixed-seed samples on the schematic at VCM 0.6 V: least 55.2 dB
+       and median 68.7 dB at tt, 27 C, least 42.7 dB and median 51.9 dB at
+       fs, −40 C, beside 68.1 dB and 75.4 dB for the cmrr_mismatch row at
+       0.9 V (CMRR report). The datasheet is pending as ``haytail:views``.
+   * - U4. Vos_sys is set by the DC output point, and two IB sinks made it
+       1.8 mV
+     - Vos_sys is about (VOUT − 0.67 V)/A0 with A0 of 2300 to 2500 cold, so
+       the core read about 12 dB apart with OUT at VCM and with OUT held at
+       0.9 V. With two separate IB sinks Vos_sys was −1.84 mV and the cmrr
+       row fell to 61.5 dB at fs, −40 C, 0.6 V.
+     - serious
+     - The floating IB is built before the cmrr bench (B1 to B3). The bench
+       closes the follower at DC only and runs the rows at its DC point
+       (OUT = VCM), and prints the CMRR with OUT held at 0.9 V at 0.59 to
+       0.61 V. DC gain above the row's 60 dB lowers Vos_sys.
+     - On the schematic Vos_sys falls with VCM at −415 uV/V at tt, 27 C from
+       0.8 to 1.2 V, an A0 of 67.8 dB against 67.7 dB from the loop bench,
+       and changes sign between VCM 0.63 and 0.80 V over the corners. At
+       the −40 C corners, 0.59 to 0.61 V, the held DC point reads 1.9 to
+       20.0 dB lower than the follower's, except at fs, −40 C, 0.61 V, where
+       it reads 3.0 dB higher (CMRR report).
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the
