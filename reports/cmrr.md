@@ -13,7 +13,7 @@
 
 The operating point is solved with reltol 1e-6, because the offset is tens of microvolts on 0.9 V and at the default tolerances a solve started from node voltages near the answer stopped 19 uV from the output of a full solve, in a trial at tt_27.
 
-You make every figure below, the plot and this file with `make cmrr-report`. It runs these commands on the schematics, and a copy of the sources with the planted fault `tests/faults/min_l_tail.patch` in `build/fault_min_l_cmrr`:
+You make every figure below, the plot and this file with `make cmrr-report`. It runs these commands on the schematics, and then the first of them again on a copy of the sources in `build/fault_min_l_cmrr` with `tests/faults/min_l_tail.patch` planted:
 
 ```
 signoff sim signoff/haytail_ota.toml cmrr --schematic --out build/signoff/cmrr_row
