@@ -11,7 +11,7 @@ import pytest
 from haytail import cmrr
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "cmrr" / "fs_m40_vcm_0.6.log"
+CASE = ROOT / "tests" / "cases" / "cmrr" / "fs_m40_vcm_0.6.txt"
 
 
 def test_read_figures_of_a_run():
