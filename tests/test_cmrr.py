@@ -263,3 +263,23 @@ def test_implied_gain_of_a_rising_offset_fails():
 def test_low_end_without_the_held_figures_fails():
     with pytest.raises(cmrr.CmrrError, match="cmrr_lo_db"):
         cmrr.low_end(synthetic_row())
+
+
+def test_offset_budget_just_past_its_limit():
+    assert cmrr.within_budget(49.99)
+    assert cmrr.within_budget(50.0)
+    assert not cmrr.within_budget(50.01)
+
+
+def test_specification_gives_the_rows_points():
+    corners, row_vcm, mismatch_vcm, samples = cmrr.specification()
+    assert len(corners) == 15 and corners[0] == "tt_27"
+    assert row_vcm[0] == 0.6 and row_vcm[-1] == 1.2 and len(row_vcm) == 13
+    assert (mismatch_vcm, samples) == (0.9, 40)
+
+
+def test_specification_without_the_cmrr_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_27"\n[[spec]]\nname = "dc_gain"\n')
+    with pytest.raises(KeyError):
+        cmrr.specification(limits)

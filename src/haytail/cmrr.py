@@ -5,6 +5,7 @@ import os
 import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 # a printed figure, as ngspice's print gives it: "cmrr_db = 1.0343006583e+02"
@@ -95,15 +96,23 @@ def post_main():
     return 0
 
 
-# the row's inputs, as the specification table gives them
-ROW_VCM = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20)
-CORNERS = tuple(f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs")
-                for temp in ("27", "m40", "85"))
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "haytail_ota.limits.toml"
+
+
+def specification(path=LIMITS):
+    """Corners, the cmrr row's VCM points, and the mismatch row's VCM and sample count."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    rows = {row["name"]: row for row in table["spec"]}
+    corners = tuple(corner["name"] for corner in table["corner"])
+    mismatch = rows["cmrr_mismatch"]
+    return corners, tuple(rows["cmrr"]["at"]["vcm"]), mismatch["at"]["vcm"], mismatch["samples"]
+
+
+CORNERS, ROW_VCM, MISMATCH_VCM, SAMPLES = specification()
 COLD = tuple(corner for corner in CORNERS if corner.endswith("_m40"))
 TYPICAL = "tt_27"
-MISMATCH_VCM = 0.9
 LOW_VCM = 0.6
-SAMPLES = 40
 
 # the hand check's point, where the offset term should carry the common-mode gain (U2), and how
 # far it may lie from the bench; a factor of 2 in the CM gain is 6 dB
@@ -202,16 +211,22 @@ def grid(runs, figure, digits):
 
 
 def offset_terms(runs):
-    """Vos_sys times abs(d ln(Gm)/dVCM) at every corner and VCM, in units of 1e-6."""
+    """Vos_sys times abs(d ln(Gm)/dVCM) at every corner and VCM in units of 1e-6, as a table
+    and the greatest as (term, corner, vcm)."""
+    terms = {(corner, vcm): abs(runs[(corner, vcm, 0)]["vos_sys"] * runs[(corner, vcm, 0)]["dlngm"])
+             for corner in CORNERS for vcm in ROW_VCM}
     header = ["corner"] + [f"{vcm:.2f}" for vcm in ROW_VCM] + ["greatest"]
     rows = []
     for corner in CORNERS:
-        values = [abs(runs[(corner, vcm, 0)]["vos_sys"] * runs[(corner, vcm, 0)]["dlngm"])
-                  for vcm in ROW_VCM]
+        values = [terms[(corner, vcm)] for vcm in ROW_VCM]
         rows.append([corner] + [f"{value:.1f}" for value in values] + [f"{max(values):.1f}"])
-    return table(header, rows), max(
-        (abs(runs[(corner, vcm, 0)]["vos_sys"] * runs[(corner, vcm, 0)]["dlngm"]), corner, vcm)
-        for corner in CORNERS for vcm in ROW_VCM)
+    greatest = max((term, corner, vcm) for (corner, vcm), term in terms.items())
+    return table(header, rows), greatest
+
+
+def within_budget(term):
+    """Whether an offset term, in units of 1e-6, keeps to the plan's budget."""
+    return term * 1e-6 <= OFFSET_BUDGET
 
 
 def zero_crossing(runs, corner):
@@ -396,11 +411,11 @@ d ln(Gm)/dVCM in 1/V:
 
 {grid(nominal, "dlngm", 3)}
 
-Vos_sys · abs(d ln(Gm)/dVCM) in units of 1e-6, against the plan's budget of 50e-6 at every VCM of the row:
+Vos_sys · abs(d ln(Gm)/dVCM) in units of 1e-6, against the plan's budget of {OFFSET_BUDGET * 1e6:.0f}e-6 at every VCM of the row:
 
 {term_table}
 
-The greatest is {term * 1e-6 * 1e6:.1f}e-6 ({term_corner}, VCM {term_vcm:.2f} V), inside the budget.
+The greatest is {term:.1f}e-6 ({term_corner}, VCM {term_vcm:.2f} V), {"inside" if within_budget(term) else "over"} the budget.
 
 Hand check at {hand_corner}, VCM {hand_vcm} V, from the bench's own figures: Vos_sys {hand_figures["vos_sys"]:.2f} uV times d ln(Gm)/dVCM {hand_figures["dlngm"]:.4f} per V is {abs(hand_figures["vos_sys"] * hand_figures["dlngm"]):.2f}e-6, which is {hand:.2f} dB against the bench's {bench:.2f} dB, {difference:+.2f} dB apart (at most {HAND_TOLERANCE_DB:.0f} dB). With OUT held at 0.9 V the same slope and Vos {hand_figures["vos_hold"]:.2f} uV give {held_hand:.2f} dB against {hand_figures["cmrr_hold_db"]:.2f} dB. `make cmrr-report` fails if the first pair lies more than {HAND_TOLERANCE_DB:.0f} dB apart.
 
