@@ -67,8 +67,7 @@ guard-rings: layout
 	$(PY) -m haytail.layout.guardring $(GDS)
 
 # every bench at the typical corner, on the schematics; the pair cells' symmetry bench only
-# means anything on their extracted netlists. signoff sim exits 1 on handover while share_06
-# stands as a listed miss, so that bench runs through the check's rule for met and pending rows.
+# means anything on their extracted netlists
 sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml op --schematic --corner $(TYPICAL)
@@ -76,7 +75,7 @@ sim: netlists layout
 	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop_cells --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic --corner $(TYPICAL)
-	$(PY) -m haytail.design.check --bench handover --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haytail_ota.toml handover --schematic --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haytail_ota.toml pair_cm --corner $(TYPICAL)
 
 # each chosen mirror and IB sink against a 40-sample fixed-seed Monte Carlo of its own pair
@@ -91,17 +90,24 @@ prediction-test: netlists
 signoff: netlists layout guard-rings
 	$(SIGNOFF) run signoff/haytail_ota.toml
 
-# the cmrr row with its 40 samples at 0.9 V, 40 samples at 0.6 V at two corners, and the row on a
-# copy of the sources with the min-L fault planted. signoff sim exits 1 on the 0.6 V samples,
-# because it holds them to the cmrr_mismatch row's 60 dB, which is not their row; the report
-# reads every run it needs and fails on any that is missing.
+# the cmrr row with its 40 samples at 0.9 V, 40 samples at 0.6 V at two corners, the N loop at
+# 10 kHz, the same on a copy of the sources with the min-L fault planted, and the deep-N-well
+# study. signoff sim exits 1 on the 0.6 V samples, because it holds them to the cmrr_mismatch row's
+# 60 dB, which is not their row; the report reads every run it needs and fails on any that is
+# missing.
 CMRR_FAULT := build/fault_min_l_cmrr
 CMRR_SIM := $(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic
+LOOP_RUNS := $(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL) \
+	--out build/signoff/cmrr_tail && $(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic \
+	--corner $(TYPICAL) --at vcm=0.9 --out build/signoff/cmrr_tailloop
+LOOP_LOGS := build/signoff/cmrr_tail/spec/tail/$(TYPICAL) \
+	build/signoff/cmrr_tailloop/spec/tailloop/$(TYPICAL)_vcm_0.9
 
-cmrr-report: netlists
+cmrr-report: netlists layout
 	$(CMRR_SIM) --out build/signoff/cmrr_row
 	-$(CMRR_SIM) --corner tt_27 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_tt_27
 	-$(CMRR_SIM) --corner fs_m40 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_fs_m40
+	$(LOOP_RUNS)
 	rm -rf $(CMRR_FAULT)
 	mkdir -p $(CMRR_FAULT)/build
 	cp -r Makefile requirements.txt src sizing cells benches signoff tests $(CMRR_FAULT)/
@@ -109,11 +115,38 @@ cmrr-report: netlists
 	patch -p1 -d $(CMRR_FAULT) < tests/faults/min_l_tail.patch
 	$(MAKE) --no-print-directory -C $(CMRR_FAULT) netlists VENV=$(CURDIR)/$(VENV)
 	-cd $(CMRR_FAULT) && $(CMRR_SIM) --out build/signoff/cmrr_row
+	cd $(CMRR_FAULT) && $(LOOP_RUNS)
+	$(MAKE) --no-print-directory dnw-study
 	$(PY) -m haytail.cmrr report --row build/signoff/cmrr_row/spec/cmrr \
 		--low tt_27 build/signoff/cmrr_low_tt_27/spec/cmrr \
 		--low fs_m40 build/signoff/cmrr_low_fs_m40/spec/cmrr \
 		--fault $(CMRR_FAULT)/build/signoff/cmrr_row/spec/cmrr \
-		--out reports/cmrr.md --plot reports/cmrr.png
+		--design $(DESIGN) --loop $(LOOP_LOGS) --fault-loop $(addprefix $(CMRR_FAULT)/,$(LOOP_LOGS)) \
+		--study build/study_dnw/cmrr_dnw.md --out reports/cmrr.md --plot reports/cmrr.png
+
+# the N pair in its own P-well over deep N-well, body on TAIL, beside the drawn design, on the
+# schematics, with the prediction of both. A study row may fail, and signoff sim then exits 1, so
+# the report reads every run it needs, the drawn design's cmrr row from cmrr-report included, and
+# fails on any that is missing.
+DNW_CELLS := build/study_dnw/cells
+DNW_SIM := $(SIGNOFF) sim signoff/study_dnw.toml
+DNW_POINTS := --at vcm=0.6,0.9,1.2
+
+.PHONY: dnw-study
+dnw-study: netlists layout
+	$(PY) -m haytail.dnw netlists --gds build/gds/ht_pair_n.gds --cells cells --out $(DNW_CELLS)
+	$(PY) -m haytail.design.cmrr study --gds build/gds/ht_pair_n.gds --out build/study_dnw/prediction.json
+	-$(DNW_SIM) cmrr --schematic $(DNW_POINTS) --samples 0 --out build/signoff/dnw_cmrr
+	-$(DNW_SIM) cmrr --schematic --corner tt_27 --at vcm=0.9 --samples 40 --out build/signoff/dnw_cmrr_mismatch
+	-$(DNW_SIM) tailloop --schematic $(DNW_POINTS) --out build/signoff/dnw_tailloop
+	-$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic $(DNW_POINTS) --out build/signoff/dnw_drawn_tailloop
+	$(PY) -m haytail.dnw report --drawn-cmrr build/signoff/cmrr_row/spec/cmrr \
+		--study-cmrr build/signoff/dnw_cmrr/spec/cmrr \
+		--study-mismatch build/signoff/dnw_cmrr_mismatch/spec/cmrr \
+		--drawn-tailloop build/signoff/dnw_drawn_tailloop/spec/tailloop \
+		--study-tailloop build/signoff/dnw_tailloop/spec/tailloop \
+		--gds build/gds/ht_pair_n.gds --cells $(DNW_CELLS) \
+		--prediction build/study_dnw/prediction.json --out build/study_dnw/cmrr_dnw.md
 
 # the pair cells' drain capacitances and common-mode rows, from the last make signoff
 pair-report: venv

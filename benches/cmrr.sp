@@ -7,7 +7,8 @@
 * which the post script takes d ln(Gm)/dVCM. gm_n and gm_p are the INP halves of the pairs,
 * read from device probes that only the schematics carry. At VCM 0.6 V the CMRR is also
 * printed a step below and above (cmrr_lo_db, cmrr_hi_db), and at all three points with OUT
-* held at 0.9 V by a level shift in the DC path (cmrr_hold_*).
+* held at 0.9 V by a level shift in the DC path (cmrr_hold_*). gm_lo and gm_hi are taken with
+* OUT where the follower holds it at VCM.
 
 .param vcm=0.9 ibias=0.2u
 
@@ -136,18 +137,22 @@ foreach hold 0 1
 end
 alter vshift dc = 0
 
-* Gm with OUT shorted, a step below and above VCM
+* Gm with OUT shorted, a step below and above VCM. The level shift takes the step back out of
+* the DC path, so OUT stays where it was: at 10 kHz the common mode moves the inputs and not OUT,
+* and Gm also moves with OUT (about -0.011 per V at tt_27, VCM 0.9 V).
 alter rshort r = 1e-3
 alter vdrive_p ac = 0.5
 alter vdrive_n ac = 0.5
 alter vdrive_n acphase = 180
 let delta = -$step_value
 alter vstep dc = $&delta
+alter vshift dc = $&delta
 ac lin 1 10k 10k
 let gm_lo = mag(i(vshort))*1e6
 print gm_lo
 let delta = $step_value
 alter vstep dc = $&delta
+alter vshift dc = $&delta
 ac lin 1 10k 10k
 let gm_hi = mag(i(vshort))*1e6
 print gm_hi

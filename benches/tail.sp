@@ -35,10 +35,14 @@ Irefp vdd irefp {iref}
 Iflt vdd ifloat {iflt}
 
 * both loops, each tail current sensed in a zero-volt source
-Xpn cmn cmn dpn dnn tailn swn 0 ht_pair_n
+Xpn cmn cmn dpn_pair dnn_pair tailn swn 0 ht_pair_n
+Vdpn dpn dpn_pair 0
+Vdnn dnn dnn_pair 0
 Vmsn tailn tailmsn 0
 Xtn tailmsn sensen vcasp vcasn nbias irefn vdd 0 ht_tail_n
-Xpp cmp cmp dpp dnp tailp swp vdd 0 ht_pair_p
+Xpp cmp cmp dpp_pair dnp_pair tailp swp vdd 0 ht_pair_p
+Vdpp dpp dpp_pair 0
+Vdnp dnp dnp_pair 0
 Vmsp tailmsp tailp 0
 Xtp tailmsp sensep vcasp vcasn pbias irefp vdd 0 ht_tail_p
 Xfold dpn dnn dpp dnp out sensen sensep vcasp vcasn ifloat vdd 0 ht_fold
@@ -67,11 +71,19 @@ print itail_n itail_ratio_n a_n itail_p itail_ratio_p a_p headroom
 ac lin 1 1 1
 let flat_n = mag(i(vmsn))/op1.itail_n
 print flat_n
+
+* common-mode current into each pair's drains per volt of VCM at 10 kHz, in S
+ac lin 1 10k 10k
+let ycm_n = mag(i(vdpn) + i(vdnn))
+print ycm_n
 alter vcmn ac = 0
 alter vcmp ac = 1
 ac lin 1 1 1
 let flat_p = mag(i(vmsp))/op1.itail_p
 print flat_p
+ac lin 1 10k 10k
+let ycm_p = mag(i(vdpp) + i(vdnp))
+print ycm_p
 
 * Rof: 1 V in series with the drain of Ms, against the pair's low source impedance
 alter vcmp ac = 0
@@ -79,11 +91,19 @@ alter vmsn ac = 1
 ac lin 1 1 1
 let rof_n = mag(v(tailmsn)/i(vmsn))
 print rof_n
+
+* the same admittance at 10 kHz, where the loop gain has fallen
+ac lin 1 10k 10k
+let yof_n = mag(i(vmsn)/v(tailmsn))
+print yof_n
 alter vmsn ac = 0
 alter vmsp ac = 1
 ac lin 1 1 1
 let rof_p = mag(v(tailmsp)/i(vmsp))
 print rof_p
+ac lin 1 10k 10k
+let yof_p = mag(i(vmsp)/v(tailmsp))
+print yof_p
 alter vmsp ac = 0
 
 * N tail over VCM with the P pair off, its switch carrying the P tail, since the floating IB

@@ -1,6 +1,8 @@
 """Prediction check tests."""
 
 import math
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -13,23 +15,30 @@ LINE = "tail tt_27: itail_n=8.0666e-07, itail_ratio_n=2.0166, a_n=987.12, rof_n=
 # margin taken from the wrong table misses.
 PREDICTED = {
     "n": {"itail": 8e-07, "itail_ratio": 2.0, "a": 976.57, "rof": 8.2402e8, "flatness": 1.2485e-3,
-          "t0": 122.07, "pm": 20.0},
+          "t0": 122.07, "pm": 20.0, "ycm_10k": 3.509e-9, "yof_10k": 4.152e-9},
     "p": {"itail": 8e-07, "itail_ratio": 2.0, "a": 1085.4, "rof": 3.8206e9, "flatness": 2.658e-4,
-          "t0": 135.67, "pm": 20.0},
+          "t0": 135.67, "pm": 20.0, "ycm_10k": 1.131e-9, "yof_10k": 1.157e-9},
 }
-LOOP_PREDICTED = {"n": {"pm": 55.39}, "p": {"pm": 53.69}}
+LOOP_PREDICTED = {"n": {"pm": 55.39, "gain_10k": 86.36}, "p": {"pm": 53.69, "gain_10k": 71.40}}
 MEASURED = {
     "tail": {"itail_n": 8.0666e-07, "itail_ratio_n": 2.0166, "a_n": 987.12, "rof_n": 8.6243e8,
              "flat_n": 1.30e-3, "itail_p": 8.05e-07, "itail_ratio_p": 2.0125, "a_p": 1070.0,
-             "rof_p": 3.9e9, "flat_p": 2.8e-4},
+             "rof_p": 3.9e9, "flat_p": 2.8e-4, "ycm_n": 3.3248e-9, "yof_n": 4.0222e-9,
+             "ycm_p": 9.1382e-10, "yof_p": 1.071e-9},
     "tailloop": {"pm_n": 61.3, "phase_1hz_n": 179.8, "pm_p": 57.0, "phase_1hz_p": 179.7,
-                 "crossover_n": 1.3e6},
+                 "crossover_n": 1.3e6, "gain_10k_n": 38.7, "gain_10k_p": 37.6},
     "handover": {"vsw": 0.43116, "n_exit": 0.4258, "p_exit": 1.0023, "vcm_half": 0.42662,
                  "share_06": 0.015535, "dfdv_06": 0.43639, "gm_spread": 1.0406},
     "loop": {"ugb_hz": 1.0419e6, "t_phase": -96.39, "gain_db": 67.711, "phase_1hz": -0.14217,
              "ugb": 1041.9, "pm": 83.61},
     "op": {"idd": 5.9127, "itail_n": 0.78686, "itail_p": 0.8558, "ib_ratio": (0.98492, 1.0427)},
+    "cmrr": {"vcm=0.6": {"cmrr_db": 103.43, "vos_sys": 48.087},
+             "vcm=0.9": {"cmrr_db": 103.66, "vos_sys": -77.766},
+             "vcm=1.0": {"cmrr_db": 101.76, "vos_sys": -118.29}},
 }
+
+# the CMRR predicted at tt_27, keyed as the sizing record keys it
+CMRR_PREDICTED = {"0.6": {"cmrr_db": 105.0}, "0.9": {"cmrr_db": 102.7}, "1": {"cmrr_db": 100.9}}
 HANDOVER_PREDICTED = {"vsw": 0.4310, "n_exit": 0.4122, "p_exit": 1.0237, "vcm_half": 0.4241,
                       "share_06": 0.01538, "dfdv_06": 0.4265}
 
@@ -39,13 +48,13 @@ BLOCK_PREDICTED = {"gain_db": 67.07, "ugb": 1096.0, "pm": 80.42, "idd": 5.9, "a0
 
 
 def design_with(predictions=PREDICTED, loop_predictions=LOOP_PREDICTED, corner="tt_27",
-                handover=HANDOVER_PREDICTED, block=BLOCK_PREDICTED):
+                handover=HANDOVER_PREDICTED, block=BLOCK_PREDICTED, cmrr=CMRR_PREDICTED):
     design = {f"ht_tail_{loop}": {"amp_fingers": 4, "mim_units": 1,
                                   "predictions": {corner: predictions[loop]},
                                   "loop_predictions": {corner: loop_predictions[loop]}}
               for loop in ("n", "p")}
     design["ht_bias"] = {"predictions": {corner: handover}}
-    design["haytail_ota"] = {"predictions": {corner: block}}
+    design["haytail_ota"] = {"predictions": {corner: block}, "cmrr": {corner: cmrr}}
     return design
 
 
@@ -201,7 +210,8 @@ def test_run_within_tolerance():
               f"{result.unit}")
     assert [result.figure for result in results] == (
         [f"{figure}_n" for figure, *_ in check.CHECKS] + [f"{figure}_p" for figure, *_ in check.CHECKS]
-        + [figure for figure, *_ in check.HANDOVER] + ["gain_db", "ugb", "pm", "idd"])
+        + [figure for figure, *_ in check.HANDOVER] + ["gain_db", "ugb", "pm", "idd"]
+        + ["cmrr_0.60", "cmrr_0.90", "cmrr_1.00"])
     assert all(result.passed for result in results)
 
     # check each loop's own predictions, from the table of each bench
@@ -213,10 +223,12 @@ def test_run_within_tolerance():
 
     assert found["pm"] == BLOCK_PREDICTED["pm"]
     assert found["ugb"] == BLOCK_PREDICTED["ugb"]
+    assert found["gain_10k_n"] == pytest.approx(20 * math.log10(86.36))
+    assert found["cmrr_1.00"] == CMRR_PREDICTED["1"]["cmrr_db"]
 
     # check each bench ran once
-    assert sorted(calls) == [("handover", "tt_27"), ("loop", "tt_27"), ("op", "tt_27"),
-                             ("tail", "tt_27"), ("tailloop", "tt_27")]
+    assert sorted(calls) == [("cmrr", "tt_27"), ("handover", "tt_27"), ("loop", "tt_27"),
+                             ("op", "tt_27"), ("tail", "tt_27"), ("tailloop", "tt_27")]
 
 
 def test_run_rof_without_loop_factor():
@@ -283,7 +295,7 @@ def test_run_figure_printed_twice():
     print(f"range refused: {error.value}")
 
 
-# signoff sim's exit code for a row about the whole block
+# row inputs
 
 UNMEASURED = ("row tail_loop_pm, not measured: the row is about haytail_ota, and bench tailloop "
               "holds only ht_pair_n, ht_tail_n, ht_pair_p, ht_tail_p, ht_fold")
@@ -294,37 +306,6 @@ def test_summary_with_row_inputs():
     figures = check.parse_summary(text, "tailloop", "tt_27", "vcm=0.9")
     print(f"parsed {figures}")
     assert figures["pm_n"] == 60.386 and figures["pm_p"] == 67.281
-
-
-def test_pending_row_excuses_only_itself():
-    pending = {"haytail_ota:spec:tail_loop_pm", "haytail:design"}
-    text = "tailloop tt_27 vcm=0.9: pm_n=60.4\n" + UNMEASURED
-    assert check.excused_rows(text, pending)
-
-    # check a row that is not pending, another failure, or no row at all is not excused
-    assert not check.excused_rows(text, {"haytail:design"})
-    assert not check.excused_rows(text + "\nrow cmrr, failed at tt_27", pending)
-    assert not check.excused_rows("tailloop tt_27: ngspice: Error: no such vector", pending)
-    print("only a pending row of the block excuses a non-zero exit")
-
-
-MET = "row tail_loop_pm_06, met on the schematic: 54.7413 deg (at least 45) at tt_27 vcm=0.6"
-MISSED = ("row share_06, missed on the schematic: 0.1344994 (at most 0.05) at fs_m40; "
-          "15 values from 0.0021727 to 0.1345, 4 outside")
-
-
-def test_met_rows_and_pending_misses_are_excused():
-    pending = {"haytail_ota:spec:tail_loop_pm", "haytail_ota:spec:share_06",
-               "haytail_ota:spec:share_06/schematic"}
-    text = "\n".join(["tailloop tt_27 vcm=0.9: pm_n=60.4", UNMEASURED, MET, MISSED])
-    assert check.excused_rows(text, pending)
-
-    # a miss pending only for its missing layout, one not pending, or a row line that cannot
-    # be read is not
-    assert not check.excused_rows(text, pending - {"haytail_ota:spec:share_06/schematic"})
-    assert not check.excused_rows(text, {"haytail_ota:spec:tail_loop_pm"})
-    assert not check.excused_rows(MET + "\nrow share_06 missed", pending)
-    print("met rows and listed misses excused, a miss listed only for its layout not")
 
 
 def test_summary_read_at_the_rows_inputs():
@@ -340,26 +321,19 @@ def test_summary_read_at_the_rows_inputs():
     print("each row's inputs pick their own line")
 
 
-def test_pending_file_read(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("# open items\n\nhaytail_ota:spec:tail_loop_pm   reason\nhaytail:design  reason\n")
-    assert check.read_pending(path) == {"haytail_ota:spec:tail_loop_pm", "haytail:design"}
-    with pytest.raises(CheckError, match="is missing"):
-        check.read_pending(tmp_path / "none")
-    print("pending keys read, a missing file refused")
-
-
 def test_bench_option_prints_figures(monkeypatch, capsys):
-    monkeypatch.setattr(check, "simulate", lambda bench, corner: {"pm_n": 60.4, "pm": (58.9, 60.4)})
+    points = {"vcm=0.9": {"pm_n": 60.4, "pm": (58.9, 60.4)}, "vcm=0.6": {"pm_n": 60.0}}
+    monkeypatch.setattr(check, "simulate_points", lambda bench, corner: points)
     check.main(["--bench", "tailloop", "--corner", "tt_27"])
     out = capsys.readouterr().out
     print(out)
-    assert "tailloop tt_27: pm_n = 60.4" in out
+    assert "tailloop tt_27 vcm=0.9: pm_n = 60.4" in out
+    assert "tailloop tt_27 vcm=0.6: pm_n = 60.0" in out
 
     # check a failed run exits non-zero
     def failing(bench, corner):
-        raise CheckError("signoff sim tailloop failed")
-    monkeypatch.setattr(check, "simulate", failing)
+        raise CheckError("signoff sim tailloop at tt_27 exited 2")
+    monkeypatch.setattr(check, "simulate_points", failing)
     with pytest.raises(SystemExit) as stop:
         check.main(["--bench", "tailloop", "--corner", "tt_27"])
     assert stop.value.code == 1
@@ -470,3 +444,251 @@ def test_main_fails_when_a_bench_cannot_run(monkeypatch, tmp_path, capsys):
     print(out)
     assert stop.value.code == 1
     assert "check: signoff sim loop failed" in out
+
+
+# signoff sim and the runs it leaves
+
+VOIDED = ("loop tt_27 vcm=0.9: ngspice: lett: no such command available in ngspice; "
+          "see build/signoff/check_loop_tt_27/spec/loop/tt_27_vcm_0.9/run.log")
+CMRR_POINTS = ("vcm=0.6", "vcm=0.65", "vcm=0.9")
+
+
+def printed(bench, figures, where=""):
+    """A summary line as signoff sim prints it."""
+    words = [f"{name}={value[0]}..{value[1]}" if isinstance(value, tuple) else f"{name}={value}"
+             for name, value in figures.items()]
+    return f"{check.label(bench, 'tt_27', where)}: {', '.join(words)}"
+
+
+def fake_signoff(monkeypatch, tmp_path, lines, returncode=0, logs=None):
+    """Stand in for signoff sim: print lines for each bench and leave logs in its --out folder."""
+    monkeypatch.chdir(tmp_path)
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        folder = Path(command[command.index("--out") + 1])
+        assert not folder.exists(), "the last run was not removed"
+        for name, content in (logs or {}).items():
+            log = folder / name
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_bytes(content) if isinstance(content, bytes) else log.write_text(content)
+        return subprocess.CompletedProcess(command, returncode, "\n".join(lines[command[3]]) + "\n",
+                                           "")
+    monkeypatch.setattr(check.subprocess, "run", run)
+    return commands
+
+
+def every_bench(measured=MEASURED):
+    lines = {bench: [printed(bench, figures, check.WHERE.get(bench, "")), "Not a sign-off."]
+             for bench, figures in measured.items() if bench != "cmrr"}
+    lines["cmrr"] = [printed("cmrr", figures, where) for where, figures in measured["cmrr"].items()]
+    return lines
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_run_through_signoff(monkeypatch, tmp_path, returncode):
+    lines = every_bench()
+    lines["handover"].insert(1, "row share_06, missed on the schematic: 0.1345 (at most 0.05) at tt_27")
+    commands = fake_signoff(monkeypatch, tmp_path, lines, returncode)
+    results = check.run(design_with(), "tt_27", check.simulate)
+    print(f"exit {returncode}: {len(results)} comparisons from {len(commands)} runs")
+    assert all(result.passed for result in results)
+    assert commands[0][-4:] == ["--samples", "0", "--out", "build/signoff/check_tail_tt_27"]
+
+
+@pytest.mark.parametrize("returncode", [2, 3, -9])
+def test_exit_other_than_0_and_1_fails(monkeypatch, tmp_path, returncode):
+    lines = every_bench()
+    lines["tail"].append("SIGNOFF ERROR: there is no corner tt_27")
+    fake_signoff(monkeypatch, tmp_path, lines, returncode)
+    with pytest.raises(CheckError, match=f"exited {returncode}") as error:
+        check.simulate("tail", "tt_27")
+    print(f"refused: {error.value}")
+
+
+def test_missing_figure_fails_on_exit_0(monkeypatch, tmp_path):
+    measured = dict(MEASURED, loop={key: value for key, value in MEASURED["loop"].items()
+                                    if key != "pm"})
+    fake_signoff(monkeypatch, tmp_path, every_bench(measured))
+    with pytest.raises(CheckError, match="printed no pm") as error:
+        check.run(design_with(), "tt_27", check.simulate)
+    print(f"refused: {error.value}")
+
+
+def test_garbled_figure_fails(monkeypatch, tmp_path):
+    fake_signoff(monkeypatch, tmp_path,
+                 {"loop": ["loop tt_27 vcm=0.9: gain_db=67.7, ugb=1.04e3x, pm=83.6"]})
+    with pytest.raises(CheckError, match="ugb is not a number") as error:
+        check.simulate("loop", "tt_27")
+    print(f"refused: {error.value}")
+
+
+def test_voided_run_fails_though_its_log_has_figures(monkeypatch, tmp_path):
+    run_log = "gain_db = 6.7692520000e+01\nugb = 1.0386680000e+03\npm = 8.3633510000e+01\n"
+    fake_signoff(monkeypatch, tmp_path, {"loop": [VOIDED]}, 1,
+                 {"spec/loop/tt_27_vcm_0.9/run.log": run_log})
+    with pytest.raises(CheckError, match="printed no figures: ngspice: lett") as error:
+        check.simulate("loop", "tt_27")
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("failure", ["timeout", "missing"])
+def test_signoff_that_cannot_run(monkeypatch, failure):
+    def run(command, **options):
+        if failure == "timeout":
+            raise subprocess.TimeoutExpired(command, options["timeout"])
+        raise FileNotFoundError(command[0])
+    monkeypatch.setattr(check.subprocess, "run", run)
+    with pytest.raises(CheckError, match="took over|not on PATH") as error:
+        check.simulate("op", "tt_27")
+    print(f"{failure}: {error.value}")
+
+
+def test_stale_run_removed(monkeypatch, tmp_path):
+    stale = tmp_path / "build/signoff/check_op_tt_27/spec/op/tt_27_vcm_0.9/run.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("idd = 9.9\n")
+    fake_signoff(monkeypatch, tmp_path, every_bench())
+    assert check.simulate("op", "tt_27")["idd"] == MEASURED["op"]["idd"]
+    print("the last run's folder removed before signoff sim")
+
+
+def test_line_printed_twice_fails(monkeypatch, tmp_path):
+    line = printed("op", MEASURED["op"], "vcm=0.9")
+    fake_signoff(monkeypatch, tmp_path, {"op": [line, line]})
+    with pytest.raises(CheckError, match="printed more than once"):
+        check.simulate("op", "tt_27")
+    print("a point printed twice refused")
+
+
+# a cut line is read from its run's logs
+
+CUT_LINE = ("op tt_27 vcm=0.9: idd=5.9127, itail_n=0.78686, ib_ratio=0.98492..1.0427, "
+            "t_start=10.338 and 2 more")
+OP_LOG = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+          "idd                 =  5.912700e+00\n"
+          "idd = 5.9127000000e+00\nitail_n = 7.8686000000e-01\n"
+          "ib_ratio = 1.0427000000e+00\nib_ratio = 9.8492000000e-01\n"
+          "t_start = 1.0338000000e+01\nstart_dev = 1.2319000000e-06\n")
+
+
+def test_cut_line_read_from_run_log(monkeypatch, tmp_path):
+    fake_signoff(monkeypatch, tmp_path, {"op": [CUT_LINE]},
+                 logs={"spec/op/tt_27_vcm_0.9/run.log": OP_LOG,
+                       "spec/op/tt_27_vcm_0.9/post.log": "settle = 2.5e-06\n"})
+    figures = check.simulate("op", "tt_27")
+    print(f"read {figures}")
+    assert figures == {"idd": 5.9127, "itail_n": 0.78686, "ib_ratio": (0.98492, 1.0427),
+                       "t_start": 10.338, "start_dev": 1.2319e-06, "settle": 2.5e-06}
+
+
+@pytest.mark.parametrize("logs, message", [
+    ({}, "cannot read .*run.log"),
+    ({"spec/op/tt_27_vcm_0.9/run.log": b"idd = 5.9\n\xff\xfe\n"}, "cannot read .*run.log"),
+    ({"spec/op/tt_27_vcm_0.9/run.log": OP_LOG.replace("1.0338000000e+01", "failed")},
+     "t_start is not a number"),
+    ({"spec/op/tt_27_vcm_0.9/run.log": OP_LOG,
+      "spec/op/tt_27_vcm_0.9/post.log": "idd = nan\n"}, "idd is nan"),
+])
+def test_cut_line_with_a_bad_log_fails(monkeypatch, tmp_path, logs, message):
+    fake_signoff(monkeypatch, tmp_path, {"op": [CUT_LINE]}, logs=logs)
+    with pytest.raises(CheckError, match=message) as error:
+        check.simulate("op", "tt_27")
+    print(f"refused: {error.value}")
+
+
+def test_cut_line_without_idd_in_its_log(monkeypatch, tmp_path):
+    log = OP_LOG.replace("idd = 5.9127000000e+00\n", "")
+    fake_signoff(monkeypatch, tmp_path, {"op": [CUT_LINE]},
+                 logs={"spec/op/tt_27_vcm_0.9/run.log": log})
+    figures = check.simulate("op", "tt_27")
+    with pytest.raises(CheckError, match="printed no idd"):
+        check.single(figures, "op", "idd")
+    print("a figure only measured, not printed, in the log is missing")
+
+
+# every point of a bench
+
+def cmrr_lines():
+    return [printed("cmrr", {"vos_sys": 48.087 - index, "cmrr_db": 103.43 + index, "dlngm": -0.106},
+                    where) for index, where in enumerate(CMRR_POINTS)]
+
+
+def test_points_returns_every_point(monkeypatch, tmp_path):
+    lines = cmrr_lines() + ["row cmrr, met on the schematic: 100.16 dB (at least 80) at tt_27 vcm=0.6"]
+    commands = fake_signoff(monkeypatch, tmp_path, {"cmrr": lines})
+    points = check.simulate_points("cmrr", "tt_27", expected=CMRR_POINTS)
+    print(f"points {list(points)}")
+    assert list(points) == list(CMRR_POINTS)
+    assert points["vcm=0.65"]["cmrr_db"] == 104.43
+    assert commands[0][3] == "cmrr" and "--samples" in commands[0]
+
+
+def test_points_without_rows(monkeypatch, tmp_path):
+    fake_signoff(monkeypatch, tmp_path, every_bench())
+    points = check.simulate_points("handover", "tt_27")
+    print(f"points {list(points)}")
+    assert points == {"": MEASURED["handover"]}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("expected", "at tt_27 vcm=1.2 in"),
+    ("voided", "vcm=0.65: signoff sim printed no figures"),
+    ("none", "no figures of bench cmrr at tt_27 in"),
+])
+def test_points_missing_one_fails(monkeypatch, tmp_path, case, message):
+    lines = cmrr_lines()
+    expected = CMRR_POINTS
+    if case == "expected":
+        expected += ("vcm=1.2",)
+    if case == "voided":
+        lines[1] = "cmrr tt_27 vcm=0.65: ngspice: Timestep too small; see run.log"
+    if case == "none":
+        lines = ["Not a sign-off."]
+    fake_signoff(monkeypatch, tmp_path, {"cmrr": lines}, 1)
+    with pytest.raises(CheckError, match=message) as error:
+        check.simulate_points("cmrr", "tt_27", expected=expected)
+    print(f"{case}: {error.value}")
+
+
+# the CMRR against VCM
+
+def test_cmrr_just_past_tolerance_misses():
+    for measured, passed in ((105.0 - 5.99, True), (105.0 - 6.01, False), (105.0 + 6.01, False)):
+        results = check.cmrr_points(design_with(), "tt_27",
+                                    dict(MEASURED["cmrr"], **{"vcm=0.6": {"cmrr_db": measured}}))
+        first = results[0]
+        print(f"{first.figure}: measured {measured:.2f}, error {first.error:+.2f} dB, "
+              f"passed {first.passed}")
+        assert first.figure == "cmrr_0.60" and first.passed is passed
+
+
+def test_cmrr_missing_point_fails():
+    measured = {where: figures for where, figures in MEASURED["cmrr"].items() if where != "vcm=1.0"}
+    with pytest.raises(CheckError, match="vcm=1") as error:
+        check.cmrr_points(design_with(), "tt_27", measured)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("where", ["vcm=high", "vsw=0.6"])
+def test_cmrr_garbled_input_fails(where):
+    measured = dict(MEASURED["cmrr"], **{where: {"cmrr_db": 100.0}})
+    with pytest.raises(CheckError, match="row's input") as error:
+        check.cmrr_points(design_with(), "tt_27", measured)
+    print(f"refused: {error.value}")
+
+
+def test_cmrr_without_predictions_fails():
+    design = design_with()
+    del design["haytail_ota"]["cmrr"]
+    with pytest.raises(CheckError, match="no CMRR predictions") as error:
+        check.cmrr_points(design, "tt_27", MEASURED["cmrr"])
+    print(f"refused: {error.value}")
+
+
+def test_loop_gain_at_10k_in_db():
+    # a loop gain taken as its linear value would miss by 38 dB
+    predicted = check.predicted(design_with(), "n", "gain_10k", "tt_27")
+    print(f"predicted loop gain at 10 kHz {predicted:.2f} dB")
+    assert predicted == pytest.approx(38.73, abs=0.01)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -283,3 +284,146 @@ def test_specification_without_the_cmrr_row_fails(tmp_path):
     limits.write_text('[[corner]]\nname = "tt_27"\n[[spec]]\nname = "dc_gain"\n')
     with pytest.raises(KeyError):
         cmrr.specification(limits)
+
+
+# the prediction held against the runs
+
+def synthetic_design(cmrr_db=100.0, worst=6.0e-3, sigma=2.5e-3, least_db=66.0):
+    """A sizing record with a flat CMRR prediction and a mismatch prediction."""
+    corners = {corner: {f"{vcm:g}": {"cmrr_db": cmrr_db} for vcm in cmrr.ROW_VCM}
+               for corner in cmrr.CORNERS}
+    spread = {"worst_offset": worst, "sigma": sigma, "current_sigma": sigma * 0.95,
+              "least_cmrr_db": least_db, "samples": 40, "expected_worst": 2.43}
+    loops = {"predictions": {"tt_27": {"ycm_10k": 3.5e-9, "yof_10k": 4.15e-9}},
+             "loop_predictions": {"tt_27": {"gain_10k": 86.36}}}
+    return {"haytail_ota": {"cmrr": corners, "cmrr_mismatch": spread}, "ht_tail_n": loops}
+
+
+@pytest.mark.parametrize("offset, missed", [(5.99, False), (-5.99, False), (6.01, True),
+                                            (-6.01, True)])
+def test_prediction_just_past_its_tolerance(offset, missed):
+    runs = synthetic_row()
+    design = synthetic_design()
+    design["haytail_ota"]["cmrr"]["tt_27"]["0.9"]["cmrr_db"] = 100.0 + offset
+    _, misses = cmrr.prediction_misses(runs, design)
+    print(f"prediction {offset:+.2f} dB from the bench: misses {misses}")
+    assert misses == ([("tt_27", 0.9, 100.0 + offset, 100.0)] if missed else [])
+
+
+def test_prediction_without_a_point_fails():
+    design = synthetic_design()
+    del design["haytail_ota"]["cmrr"]["fs_85"]["1.2"]
+    with pytest.raises(cmrr.CmrrError, match="fs_85 vcm=1.2"):
+        cmrr.prediction_misses(synthetic_row(), design)
+
+
+def test_prediction_that_is_not_a_number_fails():
+    design = synthetic_design()
+    design["haytail_ota"]["cmrr"]["tt_27"]["0.6"]["cmrr_db"] = "high"
+    with pytest.raises(cmrr.CmrrError, match="not a number"):
+        cmrr.prediction_misses(synthetic_row(), design)
+
+
+def test_worst_offset_in_both_orders():
+    samples = {1: {"vos_sys": -5200.0}, 2: {"vos_sys": 6300.0}, 3: {"vos_sys": 150.0}}
+    assert cmrr.worst_offset(samples) == (2, 6300.0)
+    reverse = {1: {"vos_sys": 6300.0}, 2: {"vos_sys": -5200.0}, 3: {"vos_sys": 150.0}}
+    assert cmrr.worst_offset(reverse) == (1, 6300.0)
+    negative = {1: {"vos_sys": -6300.0}, 2: {"vos_sys": 5200.0}}
+    assert cmrr.worst_offset(negative) == (1, 6300.0)
+    with pytest.raises(cmrr.CmrrError, match="no samples"):
+        cmrr.worst_offset({})
+
+
+def mismatch_samples(worst_uv):
+    """Forty samples with one worst offset and a CMRR of 20 log(1 / (Vos x 0.064))."""
+    samples = {}
+    for sample in range(1, 41):
+        vos = worst_uv if sample == 7 else worst_uv * (sample - 20.5) / 40
+        samples[sample] = {"vos_sys": vos,
+                           "cmrr_db": -20 * math.log10(max(abs(vos) * 1e-6 * 0.064, 1e-9))}
+    return samples
+
+
+@pytest.mark.parametrize("ratio_db, holds", [(2.99, True), (-2.99, True), (3.01, False),
+                                             (-3.01, False)])
+def test_worst_offset_prediction_just_past_its_tolerance(ratio_db, holds):
+    samples = mismatch_samples(6000.0)
+    least = min(figures["cmrr_db"] for figures in samples.values())
+    design = synthetic_design(worst=6e-3 * 10 ** (ratio_db / 20), least_db=least)
+    sigma = statistics.stdev(f["vos_sys"] for f in samples.values()) * 1e-6
+    design["haytail_ota"]["cmrr_mismatch"]["sigma"] = sigma
+    rows, held = cmrr.mismatch_prediction(samples, design)
+    for row in rows:
+        print(" | ".join(row))
+    assert rows[0][0].endswith("sample 7")
+    assert (rows[0][-1] == "holds") is holds
+    assert held is holds
+
+
+def test_least_cmrr_prediction_catches_a_factor_of_two():
+    samples = mismatch_samples(6000.0)
+    least = min(figures["cmrr_db"] for figures in samples.values())
+    sigma = statistics.stdev(f["vos_sys"] for f in samples.values()) * 1e-6
+    for offset, holds in ((5.9, True), (6.1, False), (-6.1, False)):
+        design = synthetic_design(least_db=least + offset, sigma=sigma)
+        rows, _ = cmrr.mismatch_prediction(samples, design)
+        print(f"least CMRR {offset:+.1f} dB from the samples: {rows[2][-1]}")
+        assert (rows[2][-1] == "holds") is holds
+
+
+def test_mismatch_prediction_without_a_figure_fails():
+    design = synthetic_design()
+    del design["haytail_ota"]["cmrr_mismatch"]["sigma"]
+    with pytest.raises(cmrr.CmrrError, match="sigma"):
+        cmrr.mismatch_prediction(mismatch_samples(6000.0), design)
+
+
+def test_read_design_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(cmrr.CmrrError, match="no such file"):
+        cmrr.read_design(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{\"haytail_ota\": ")
+    with pytest.raises(cmrr.CmrrError, match="cannot be read"):
+        cmrr.read_design(broken)
+    bare = tmp_path / "bare.json"
+    bare.write_text("{\"haytail_ota\": {\"cmrr\": {}}}")
+    with pytest.raises(cmrr.CmrrError, match="no cmrr_mismatch"):
+        cmrr.read_design(bare)
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_loop_figures_against_the_prediction(tmp_path):
+    names = [name for name, *_ in cmrr.LOOP_FIGURES]
+    write_log(tmp_path / "tail", "ycm_n = 3.3248e-09\nyof_n = 4.0222e-09\nrof_n = 8.3e8\n")
+    write_log(tmp_path / "loop", "pm = 62.0\npm = 67.7\ngain_10k_n = 3.835e+01\n")
+    write_log(tmp_path / "fault_tail", "ycm_n = 7.7795e-09\nyof_n = 9.4003e-09\n")
+    write_log(tmp_path / "fault_loop", "gain_10k_n = 2.2866e+01\n")
+    clean = cmrr.read_logs([tmp_path / "tail", tmp_path / "loop"], names)
+    patched = cmrr.read_logs([tmp_path / "fault_tail", tmp_path / "fault_loop"], names)
+    rows, distances = cmrr.loop_prediction(synthetic_design(), clean, patched)
+    for row in rows:
+        print(" | ".join(row))
+
+    # 20 log(7.7795 / 3.5) = 6.94 dB; 22.866 - 20 log(86.36) = -15.86 dB
+    assert distances["ycm_n"] == pytest.approx(6.938, abs=0.01)
+    assert distances["gain_10k_n"] == pytest.approx(-15.86, abs=0.01)
+
+
+def test_read_logs_missing_twice_or_garbled_fails(tmp_path):
+    names = ["ycm_n", "gain_10k_n"]
+    with pytest.raises(cmrr.CmrrError, match="no such file"):
+        cmrr.read_logs([tmp_path / "absent"], names)
+    write_log(tmp_path / "short", "ycm_n = 3e-9\n")
+    with pytest.raises(cmrr.CmrrError, match="no gain_10k_n"):
+        cmrr.read_logs([tmp_path / "short"], names)
+    write_log(tmp_path / "twice", "ycm_n = 3e-9\nycm_n = 4e-9\ngain_10k_n = 38\n")
+    with pytest.raises(cmrr.CmrrError, match="twice"):
+        cmrr.read_logs([tmp_path / "twice"], names)
+    write_log(tmp_path / "garbled", "ycm_n = 3e-9x\ngain_10k_n = 38\n")
+    with pytest.raises(cmrr.CmrrError, match="not a number"):
+        cmrr.read_logs([tmp_path / "garbled"], names)

@@ -1,5 +1,6 @@
 """CMRR of the whole block from the cmrr bench's runs."""
 
+import json
 import math
 import os
 import re
@@ -122,6 +123,20 @@ HAND_TOLERANCE_DB = 2.0
 # the plan's budget for the offset term at every VCM of the row
 OFFSET_BUDGET = 5e-5
 
+# how far the prediction may lie from the bench: the plan's 6 dB for the CMRR, and a factor of
+# the square root of 2 for the worst offset, which a factor of 2 passes
+PREDICTION_TOLERANCE_DB = 6.0
+OFFSET_TOLERANCE_DB = 3.0
+
+# how near the zero crossing of Vos_sys a miss of the prediction is said to lie
+NEAR_CROSSING = 0.1
+
+# the tail and tailloop benches' figures that the fault moves, and what each prediction is
+# called in the sizing record and which table holds it
+LOOP_FIGURES = (("ycm_n", "ycm_10k", "predictions", "S"),
+                ("yof_n", "yof_10k", "predictions", "S"),
+                ("gain_10k_n", "gain_10k", "loop_predictions", "dB"))
+
 # a run's folder, as signoff names it: "fs_m40_vcm_0.6" or "tt_27_vcm_0.9_sample_12"
 RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)_vcm_(?P<vcm>[\d.]+)(?:_sample_(?P<sample>\d+))?$")
 
@@ -190,6 +205,144 @@ def hand_check(figures, tolerance=HAND_TOLERANCE_DB):
                         f"{figures['cmrr_db']:.2f} dB, {difference:+.2f} dB apart "
                         f"(at most {tolerance} dB)")
     return hand, figures["cmrr_db"], difference
+
+
+def read_json(path, error=CmrrError):
+    """A JSON file, failing with `error` when it is missing or cannot be read."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot be read ({problem})") from None
+
+
+def read_design(path):
+    """The sizing record, with the CMRR predictions this report holds against the runs."""
+    design = read_json(path)
+    block = design.get("haytail_ota", {})
+    for key in ("cmrr", "cmrr_mismatch"):
+        if key not in block:
+            raise CmrrError(f"{path}: the sizing record has no {key} of haytail_ota")
+    return design
+
+
+def predicted_cmrr(design, corner, vcm):
+    """The predicted CMRR in dB at one corner and VCM."""
+    try:
+        value = design["haytail_ota"]["cmrr"][corner][f"{vcm:g}"]["cmrr_db"]
+    except KeyError:
+        raise CmrrError(f"the sizing record has no CMRR at {corner} vcm={vcm:g}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CmrrError(f"the predicted CMRR at {corner} vcm={vcm:g} is not a number ({value!r})")
+    return value
+
+
+def prediction_misses(runs, design, tolerance=PREDICTION_TOLERANCE_DB):
+    """Prediction less bench at every corner and VCM of the row, as a table, and the points
+    further apart than the tolerance as (corner, vcm, predicted, measured)."""
+    header = ["corner"] + [f"{vcm:.2f}" for vcm in ROW_VCM]
+    rows, misses = [], []
+    for corner in CORNERS:
+        cells = []
+        for vcm in ROW_VCM:
+            predicted = predicted_cmrr(design, corner, vcm)
+            measured = runs[(corner, vcm, 0)]["cmrr_db"]
+            cells.append(f"{predicted - measured:+.1f}")
+            if abs(predicted - measured) > tolerance:
+                misses.append((corner, vcm, predicted, measured))
+        rows.append([corner] + cells)
+    return table(header, rows), misses
+
+
+def worst_offset(samples):
+    """The sample with the largest magnitude of Vos_sys, as (key, abs(vos_sys) in uV)."""
+    if not samples:
+        raise CmrrError("no samples")
+    key = max(samples, key=lambda name: abs(samples[name]["vos_sys"]))
+    return key, abs(samples[key]["vos_sys"])
+
+
+def mismatch_prediction(samples, design):
+    """The predicted worst offset, its sigma and the least CMRR against the samples, as table rows
+    (figure, predicted, measured, difference, tolerance, verdict), and whether all hold."""
+    spread = design["haytail_ota"]["cmrr_mismatch"]
+    try:
+        predicted = (spread["worst_offset"] * 1e3, spread["sigma"] * 1e3, spread["least_cmrr_db"])
+    except KeyError as missing:
+        raise CmrrError(f"the sizing record's mismatch prediction has no {missing}") from None
+    if len(samples) < 2:
+        raise CmrrError("the sigma of the offset needs at least two samples")
+    sample, offset = worst_offset(samples)
+    sigma = statistics.stdev(figures["vos_sys"] for figures in samples.values()) * 1e-3
+    least_sample, least_value = least(samples)
+    rows, held = [], True
+    for label, guess, value, tolerance in (
+            (f"worst of {len(samples)} offsets (mV), sample {sample}", predicted[0], offset * 1e-3,
+             OFFSET_TOLERANCE_DB),
+            ("sigma of the offset (mV)", predicted[1], sigma, OFFSET_TOLERANCE_DB),
+            (f"least CMRR (dB), sample {least_sample}", predicted[2], least_value,
+             PREDICTION_TOLERANCE_DB)):
+        if label.startswith("least"):
+            difference = guess - value
+        else:
+            difference = 20 * math.log10(guess / value)
+        ok = abs(difference) <= tolerance
+        held = held and ok
+        rows.append([label, f"{guess:.2f}", f"{value:.2f}", f"{difference:+.1f} dB",
+                     f"{tolerance:g} dB", "holds" if ok else "misses"])
+    return rows, held
+
+
+def loop_prediction(design, clean, patched):
+    """The N loop's figures at 10 kHz as predicted, as built and under the fault, as table rows
+    and the patched figures' distance from the prediction in dB."""
+    rows, distances = [], {}
+    for name, key, where, unit in LOOP_FIGURES:
+        try:
+            guess = design["ht_tail_n"][where][TYPICAL][key]
+        except KeyError:
+            raise CmrrError(f"the sizing record has no {key} of ht_tail_n at {TYPICAL}") from None
+        if unit == "dB":
+            guess = 20 * math.log10(guess)
+        values = []
+        for figures, label in ((clean, "as built"), (patched, "under the patch")):
+            if name not in figures:
+                raise CmrrError(f"{label}: the bench printed no {name}")
+            values.append(figures[name])
+        if unit == "dB":
+            distance = values[1] - guess
+        else:
+            distance = 20 * math.log10(values[1] / guess)
+        distances[name] = distance
+        rows.append([name, f"{guess:.4g}", f"{values[0]:.4g}", f"{values[1]:.4g}",
+                     f"{distance:+.1f} dB"])
+    return rows, distances
+
+
+def read_logs(folders, names):
+    """The figures `names` from the run logs in folders; each must be printed exactly once."""
+    figures = {}
+    for folder in folders:
+        path = Path(folder) / "run.log"
+        if not path.is_file():
+            raise CmrrError(f"{path}: no such file")
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if not match or match["name"] not in names:
+                continue
+            if match["name"] in figures:
+                raise CmrrError(f"{path}: {match['name']} is printed twice")
+            try:
+                figures[match["name"]] = float(match["value"])
+            except ValueError:
+                raise CmrrError(f"{path}: {match['name']}: {match['value']!r} is not a "
+                                "number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise CmrrError(f"{', '.join(str(folder) for folder in folders)}: no "
+                        f"{', '.join(missing)}")
+    return figures
 
 
 def table(header, rows):
@@ -337,8 +490,76 @@ def fault_rows(clean, patched):
     return table(["corner", "as built (dB)", "min_l_cmrr (dB)", "change (dB)"], rows)
 
 
-def render(row, low, fault, plot_name):
-    """reports/cmrr.md from the row's runs, the 0.6 V samples and the fault's runs."""
+def predicted_section(nominal, design):
+    """The prediction of the sizing record held against the row at every corner."""
+    differences, misses = prediction_misses(nominal, design)
+    typical = [miss for miss in misses if miss[0] == TYPICAL]
+    text = f"""## Predicted against the bench
+
+`make size` predicts the CMRR at every corner and VCM of the row from the gm/ID tables (`reports/predictions.md` gives the terms). The common-mode gain has three terms: the offset term, -Vos_sys · d ln(Gm)/dVCM, the fold term, which is the change with VCM of the summing stage's offset current with OUT held, and the tail term, the common-mode current into the pairs' drains through the closed tail loops times the mirrors' residual at 10 kHz. `make prediction-test` holds the CMRR at every VCM at {TYPICAL} within {PREDICTION_TOLERANCE_DB:.0f} dB. Prediction less bench, in dB:
+
+{differences}
+
+"""
+    if typical:
+        text += (f"At {TYPICAL} the prediction misses at "
+                 + ", ".join(f"{vcm:.2f} V ({predicted:.1f} against {measured:.1f} dB)"
+                             for _, vcm, predicted, measured in typical) + ". ")
+    else:
+        text += f"At {TYPICAL} every point lies within {PREDICTION_TOLERANCE_DB:.0f} dB. "
+    others = [miss for miss in misses if miss[0] != TYPICAL]
+    if others:
+        least_measured = min(measured for *_, measured in others)
+        near = all(abs(vcm - zero_crossing(nominal, corner)) <= NEAR_CROSSING
+                   for corner, vcm, *_ in others)
+        text += (f"At the other corners {len(others)} points lie further apart, all where the "
+                 f"bench reads at least {least_measured:.1f} dB: "
+                 + ", ".join(f"{corner} {vcm:.2f} V ({predicted:.1f} against {measured:.1f} dB)"
+                             for corner, vcm, predicted, measured in others) + ". ")
+        if near:
+            text += (f"Each lies within {NEAR_CROSSING * 1e3:.0f} mV of the VCM at which Vos_sys "
+                     "changes sign at its corner, where the offset term is small and the CMRR "
+                     "turns on the difference of the small terms that are left. ")
+        text += "Only the typical corner is gated.\n"
+    else:
+        text += "Every other corner lies within the same tolerance.\n"
+    return text
+
+
+def mismatch_section(samples, design):
+    """The mismatch row's prediction against its 40 samples."""
+    rows, held = mismatch_prediction(samples, design)
+    spread = design["haytail_ota"]["cmrr_mismatch"]
+    verdict = ("Both hold." if held else
+               "At least one misses, and stands as a listed miss in `signoff/pending`.")
+    return f"""The sizing predicts the offset from the kit's mismatch model: one sigma of {spread['current_sigma'] * 1e3:.2f} mV from the currents that reach OUT (both mirrors, the switch halves and the tails) and {spread['sigma'] * 1e3:.2f} mV with the pair halves' threshold steps, which add to the offset but not to the common-mode gain. The worst of {spread['samples']} is {spread['expected_worst']:.3f} sigma, the expected largest magnitude of {spread['samples']} normal draws. Against the cmrr_mismatch row's samples, with the offset within {OFFSET_TOLERANCE_DB:.0f} dB and the CMRR within {PREDICTION_TOLERANCE_DB:.0f} dB:
+
+{table(["figure", "predicted", "bench", "difference", "tolerance", "verdict"], rows)}
+
+{verdict}
+"""
+
+
+def fault_prediction_section(design, clean, patched):
+    """The fault's N loop at 10 kHz against the prediction."""
+    rows, distances = loop_prediction(design, clean, patched)
+    caught = [name for name, distance in distances.items()
+              if abs(distance) > PREDICTION_TOLERANCE_DB]
+    found = (f"Under the patch {', '.join(caught)} lie more than {PREDICTION_TOLERANCE_DB:.0f} dB "
+             "from the prediction, so the prediction test fails there (the `min_l_loop_10k` "
+             "entry is judged on gain_10k_n)." if caught else
+             "Under the patch no figure leaves the prediction's tolerance.")
+    return f"""The same patch is run against the prediction at {TYPICAL}. The tail bench prints the common-mode current into the N pair's drains per volt of VCM at 10 kHz (`ycm_n`) and the admittance into the drain of Ms there (`yof_n`), and the tailloop bench the N loop's gain at 10 kHz (`gain_10k_n`, dB). The prediction is the sizing record's, made for the design as drawn:
+
+{table(["figure", "predicted", "as built", "under the patch", "patch less prediction"], rows)}
+
+{found}
+"""
+
+
+def render(row, low, fault, plot_name, design, loops, study):
+    """reports/cmrr.md from the row's runs, the 0.6 V samples, the fault's runs, the sizing
+    record, the N loop's figures as built and under the fault, and the study's section."""
     nominal = row_runs(row, "row")
     patched = row_runs(fault, "fault")
     least_value, least_corner, least_vcm = least_of_row(nominal)
@@ -363,6 +584,9 @@ def render(row, low, fault, plot_name):
     crossings = (min(crossings), max(crossings))
     typical_gain = implied_gain_db(nominal, TYPICAL)
     spread = max(gm_sum_spread(nominal, vcm) for vcm in (LOW_VCM, MISMATCH_VCM))
+    body = [nominal[(corner, vcm, 0)]["dlngm"] for corner in CORNERS for vcm in ROW_VCM
+            if vcm >= 0.8]
+    body = (min(body), max(body))
     point = {"cmrr_lo_db": "0.59", "cmrr_db": "0.60", "cmrr_hi_db": "0.61",
              "cmrr_hold_lo_db": "0.59", "cmrr_hold_db": "0.60", "cmrr_hold_hi_db": "0.61"}
 
@@ -401,7 +625,7 @@ At the follower's DC point the least CMRR is {least_value:.1f} dB ({least_corner
 
 ## Where the common mode reaches OUT
 
-The common mode reaches the output mostly as the block's systematic offset times the local slope of Gm, Vos_sys · d ln(Gm)/dVCM (design review U2). The offset is the finite gain at the follower's DC point: it falls with VCM as 1/A0 and changes sign between VCM {crossings[0]:.2f} and {crossings[1]:.2f} V over the corners, where OUT meets the point at which the summing stage balances. From 0.8 to 1.2 V at {TYPICAL} it falls as an A0 of {typical_gain:.1f} dB, against 67.7 dB from the loop bench at VCM 0.9 V (whole OTA report). Above 0.8 V the slope of Gm is the N pair's body effect, about 0.06 per V. At 0.6 V cold it is what is left of the two pairs' slopes in the handover.
+The common mode reaches the output mostly as the block's systematic offset times the local slope of Gm, Vos_sys · d ln(Gm)/dVCM (design review U2). The offset is the finite gain at the follower's DC point: it falls with VCM as 1/A0 and changes sign between VCM {crossings[0]:.2f} and {crossings[1]:.2f} V over the corners, where OUT meets the point at which the summing stage balances. From 0.8 to 1.2 V at {TYPICAL} it falls as an A0 of {typical_gain:.1f} dB, against 67.7 dB from the loop bench at VCM 0.9 V (whole OTA report). The bench takes the slope of Gm with OUT held where the follower puts it, because at 10 kHz the common mode moves the inputs and not OUT, and Gm also moves with OUT (design review C2). Above 0.8 V it is the N pair's body effect, {body[0]:.3f} to {body[1]:.3f} per V over the corners. At 0.6 V cold it is what is left of the two pairs' slopes in the handover. A third term, the summing stage's offset current moving with VCM while OUT stays put, sets the CMRR near the zero crossing of Vos_sys (design review C1), and the prediction below carries it.
 
 Vos_sys in uV:
 
@@ -419,6 +643,7 @@ The greatest is {term:.1f}e-6 ({term_corner}, VCM {term_vcm:.2f} V), {"inside" i
 
 Hand check at {hand_corner}, VCM {hand_vcm} V, from the bench's own figures: Vos_sys {hand_figures["vos_sys"]:.2f} uV times d ln(Gm)/dVCM {hand_figures["dlngm"]:.4f} per V is {abs(hand_figures["vos_sys"] * hand_figures["dlngm"]):.2f}e-6, which is {hand:.2f} dB against the bench's {bench:.2f} dB, {difference:+.2f} dB apart (at most {HAND_TOLERANCE_DB:.0f} dB). With OUT held at 0.9 V the same slope and Vos {hand_figures["vos_hold"]:.2f} uV give {held_hand:.2f} dB against {hand_figures["cmrr_hold_db"]:.2f} dB. `make cmrr-report` fails if the first pair lies more than {HAND_TOLERANCE_DB:.0f} dB apart.
 
+{predicted_section(nominal, design)}
 ## The low end at the cold corners
 
 At the five −40 C corners the handover is not complete at 0.6 V. Between 0.59 and 0.61 V the least CMRR is {follow[0]:.1f} dB at the follower's DC point ({follow[1]}, {point[follow[2]]} V), and {held[0]:.1f} dB with OUT held at 0.9 V ({held[1]}, {point[held[2]]} V). Holding OUT at 0.9 V moves Vos_sys by about (0.9 V − VCM)/A0, so the two DC points read apart (design review U4). The rows use the follower's DC point, which is where the block works as a buffer.
@@ -441,19 +666,23 @@ Each set is 40 fixed-seed samples of the kit's mismatch model. The first is the 
 
 {mismatch_rows([(f"{TYPICAL}, VCM {MISMATCH_VCM} V (cmrr_mismatch)", row_samples)] + low_sets)}
 
+{mismatch_section(row_samples, design)}
 ## Planted fault
 
 `min_l_cmrr` and `min_l_cmrr_mismatch` plant `tests/faults/min_l_tail.patch`, the N loop's current amplifier at the kit's minimum L, against the cmrr and cmrr_mismatch rows. Under the patch the least of the row is {fault_value:.1f} dB ({fault_corner}, VCM {fault_vcm:.2f} V) against {least_value:.1f} dB as built, and the least of 40 samples at 0.9 V is {fault_least:.1f} dB (sample {fault_sample}) against {row_least:.1f} dB (sample {row_sample}). """
     if fault_value >= 80 and fault_least >= 60:
-        text += ("Neither row fails on the schematics. At 10 kHz the tail admittance is mostly "
-                 "the source capacitance, so the loss of A hardly moves it (design review R6), "
-                 "and the same patch fails the N tail's DC flatness in the prediction test "
-                 "(`min_l_tail`).")
+        text += ("Neither row fails on the schematics. At 10 kHz the tail term lies some 30 dB "
+                 "below the offset term, so even the 7 dB that the loss of A adds to it leaves "
+                 "both rows where they were (design review R6, C3). The same patch fails the "
+                 "prediction test on the N tail's DC flatness (`min_l_tail`) and on the N loop's "
+                 "gain at 10 kHz (`min_l_loop_10k`).")
     else:
         text += "At least one row fails under the patch on the schematics."
     text += (" `signoff run` judges both entries only once `haytail_ota` is drawn, because "
              "until then both rows fail without the fault, so both stand in `signoff/pending`.\n")
     text += f"\nLeast CMRR over the row at each corner:\n\n{fault_rows(nominal, patched)}\n"
+    text += "\n" + fault_prediction_section(design, *loops)
+    text += "\n" + study
     return text
 
 
@@ -467,6 +696,12 @@ def main(argv=None):
     report.add_argument("--low", required=True, nargs=2, action="append",
                         metavar=("CORNER", "FOLDER"), help="40 samples at VCM 0.6 V")
     report.add_argument("--fault", required=True, help="the fault copy's run folder")
+    report.add_argument("--design", required=True, help="the sizing record")
+    report.add_argument("--loop", required=True, nargs=2, metavar=("TAIL", "TAILLOOP"),
+                        help="the tail and tailloop runs at tt_27 as built")
+    report.add_argument("--fault-loop", required=True, nargs=2, metavar=("TAIL", "TAILLOOP"),
+                        help="the same runs under the fault")
+    report.add_argument("--study", required=True, help="the deep-N-well study's section")
     report.add_argument("--out", required=True)
     report.add_argument("--plot", required=True)
     arguments = parser.parse_args(argv)
@@ -477,7 +712,14 @@ def main(argv=None):
         low = [(corner, read_runs(folder)) for corner, folder in arguments.low]
         print(f"cmrr: reading {arguments.fault}")
         fault = read_runs(arguments.fault)
-        text = render(row, low, fault, Path(arguments.plot).name)
+        design = read_design(arguments.design)
+        names = [name for name, *_ in LOOP_FIGURES]
+        loops = (read_logs(arguments.loop, names), read_logs(arguments.fault_loop, names))
+        study_path = Path(arguments.study)
+        if not study_path.is_file():
+            raise CmrrError(f"{study_path}: no such file")
+        text = render(row, low, fault, Path(arguments.plot).name, design, loops,
+                      study_path.read_text())
         plot(row_runs(row, "row"), arguments.plot)
     except CmrrError as error:
         print(f"cmrr: {error}", file=sys.stderr)

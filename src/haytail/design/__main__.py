@@ -5,7 +5,8 @@ import json
 import tomllib
 from pathlib import Path
 
-from haytail.design import bias, fold, handover, mismatch, ota, tail
+from haytail import cmrr as bench_cmrr
+from haytail.design import bias, cmrr, fold, handover, mismatch, ota, tail
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -157,6 +158,74 @@ def ota_report(predictions, config, items, total):
     return lines
 
 
+def cmrr_report(predictions, spread, points):
+    """CMRR against VCM at every corner, its three terms, and the mismatch row's prediction."""
+    heads = " | ".join(f"{vcm:.2f}" for vcm in points)
+    rule = " | ".join("---" for _ in points)
+
+    def grid(title, scale, digits, key):
+        lines = [title, "", f"| corner | {heads} |", f"| --- | {rule} |"]
+        for corner, row in predictions.items():
+            cells = " | ".join(f"{row[f'{vcm:g}'][key] * scale:.{digits}f}" for vcm in points)
+            lines.append(f"| {corner} | {cells} |")
+        return lines + [""]
+
+    lines = [
+        "## CMRR against VCM",
+        "",
+        "The common-mode gain at 10 kHz, referred to the input, has three terms. The offset term "
+        "is the block's systematic offset times the slope of Gm, -Vos_sys d ln(Gm)/dVCM. Vos_sys "
+        "is the current that the summing stage sinks from OUT at the follower's DC point, over "
+        "Gm: each output branch passes its diode branch's current where its drain sits at the "
+        "mirror's gate, and away from there the integral of its own conductance. The slope of Gm "
+        "comes from the split of each side's current between its pair half and its switch half, "
+        "each tail's own movement by 1 / (Rof Itail), and the body effect as d ln(1 + gmb/gm)/dVSB. "
+        "The fold term is the change with VCM of that offset current with OUT held, which follows "
+        "the pair and switch halves' gds on the fold nodes. The tail term is the common-mode "
+        "current into each pair's drains, divided by 1 + T at 10 kHz, times the residual "
+        "abs(1 - H) of the mirror that takes the diode half to OUT, over 2 Gm. The CMRR is "
+        "-20 log of abs(offset term + fold term) + tail term.",
+        "",
+    ]
+    lines += grid("Predicted CMRR (dB):", 1, 1, "cmrr_db")
+    lines += grid("Vos_sys (uV):", 1e6, 1, "vos")
+    lines += grid("d ln(Gm)/dVCM (1/V):", 1, 3, "dlngm")
+    lines += grid("Offset term (1e-6):", 1e6, 2, "offset_term")
+    lines += grid("Fold term (1e-6):", 1e6, 2, "fold_term")
+    lines += grid("Tail term (1e-6):", 1e6, 3, "tail_term")
+    n = spread["nominal"]["sides"]["n"]
+    lines += [
+        f"At tt_27, VCM {spread['vcm']:g} V the N tail's common-mode current into the drains is "
+        f"{n['y'] * 1e9:.2f} nS with Cs {n['c_s'] * 1e15:.0f} fF and a loop gain of "
+        f"{n['t_10k']:.0f} at 10 kHz, and the top mirror leaves abs(1 - H) = {n['residual']:.2e}.",
+        "",
+        f"### Under mismatch at tt_27, VCM {spread['vcm']:g} V",
+        "",
+        "Each term is one sigma of the input offset from the kit's mismatch model. The current "
+        "terms reach OUT as a current and are referred to the input through Gm, so they move "
+        "with Gm over VCM and set the common-mode gain. The pair halves' threshold steps are a "
+        "voltage at the input, the same at every VCM, so they add to the offset but not to the "
+        "common-mode gain.",
+        "",
+        "| term | kind | sigma (mV) |",
+        "| --- | --- | --- |",
+    ]
+    lines += [f"| {label} | current | {value * 1e3:.3f} |" for label, value in spread["terms"].items()]
+    lines += [f"| {label} | voltage | {value * 1e3:.3f} |"
+              for label, value in spread["voltages"].items()]
+    lines += [
+        f"| current terms together | | {spread['current_sigma'] * 1e3:.3f} |",
+        f"| all terms | | {spread['sigma'] * 1e3:.3f} |",
+        "",
+        f"The expected largest magnitude among {spread['samples']} unit normal draws is "
+        f"{spread['expected_worst']:.3f}, so the worst of {spread['samples']} offsets is predicted "
+        f"at {spread['worst_offset'] * 1e3:.2f} mV and the least CMRR at "
+        f"{spread['least_cmrr_db']:.1f} dB.",
+        "",
+    ]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m haytail.design",
                                      description="size the fold mirrors and both tail loops")
@@ -252,6 +321,20 @@ def main(argv=None):
     design["haytail_ota"] = {"follower": ota_config["follower"], "margins": ota_config["margins"],
                              "supply": items, "predictions": predictions}
     lines += ota_report(predictions, ota_config, items, idd)
+
+    # the CMRR at every corner and VCM of the row, and the mismatch row at its VCM
+    _, points, mismatch_vcm, samples = bench_cmrr.specification()
+    design["haytail_ota"]["cmrr"] = cmrr.corners(tables, design, pairs, ota_config["margins"],
+                                                 points)
+    typical = cmrr.corner_inputs(tables, design, pairs, ota_config["margins"], *tail.CORNERS[0])
+    tails = {polarity: design[f"ht_tail_{polarity}"]["itail_sigma"]["total"]
+             for polarity in ("n", "p")}
+    spread = cmrr.mismatch_prediction(typical, mismatch_vcm, samples, fold_result["sigma"], tails)
+    design["haytail_ota"]["cmrr_mismatch"] = dict(
+        {key: value for key, value in spread.items() if key != "nominal"},
+        nominal=cmrr.record(spread["nominal"]))
+    lines += cmrr_report(design["haytail_ota"]["cmrr"], design["haytail_ota"]["cmrr_mismatch"],
+                         points)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

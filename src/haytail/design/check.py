@@ -4,14 +4,16 @@ import argparse
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 CONFIG = "signoff/haytail_ota.toml"
-PENDING = "signoff/pending"
-BLOCK = "haytail_ota"
+RUNS = Path("build/signoff")
+# seconds that one bench may run
+TIMEOUT = 900
 
 # figure, bench, how it is compared, tolerance; each loop's figures carry its suffix
 CHECKS = [
@@ -19,14 +21,21 @@ CHECKS = [
     ("a", "tail", "db", 3.0),
     ("itail_ratio", "tail", "ratio", 0.05),
     ("flat", "tail", "db", 6.0),
+    ("ycm", "tail", "db", 6.0),
+    ("yof", "tail", "db", 6.0),
     ("pm", "tailloop", "deg", 10.0),
     ("phase_1hz", "tailloop", "deg", 10.0),
+    ("gain_10k", "tailloop", "level", 6.0),
 ]
 LOOPS = ("n", "p")
 
 # the prediction's name of each figure, and where it is taken
 PREDICTED = {"rof": "rof", "a": "a", "itail_ratio": "itail_ratio", "flat": "flatness",
-             "pm": "pm", "phase_1hz": "phase_1hz"}
+             "ycm": "ycm_10k", "yof": "yof_10k", "pm": "pm", "phase_1hz": "phase_1hz",
+             "gain_10k": "gain_10k"}
+
+# figures taken at the tailloop bench's inputs; the others at the tail bench's
+AT_LOOP = ("pm", "gain_10k")
 
 # handover figures, held against the handover bench: figure, comparison, tolerance
 HANDOVER = [
@@ -50,6 +59,9 @@ FOLLOWER = [
 # inputs of the row that a bench is read at; benches without rows print none
 WHERE = {"tailloop": "vcm=0.9", "loop": "vcm=0.9", "op": "vcm=0.9"}
 
+# the CMRR at every VCM of the cmrr row, in dB
+CMRR_TOLERANCE = 6.0
+
 # figures that miss and are listed rather than failing, with the reason
 KNOWN_MISSES = {
     "flat_p": "the P pair's gate-dependent drain leakage into its n-well (GIDL) adds a common-mode "
@@ -58,12 +70,13 @@ KNOWN_MISSES = {
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?")
-ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+):")
 # a bench whose row sets inputs prints them after the corner, as in "tailloop tt_27 vcm=0.9:"
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<where>(?: [\w.]+=[\w.+-]+)*): "
                      r"(?P<figures>.+)$")
 # signoff sim prints 30 figures a line at most and counts the rest, as in "... and 9 more"
 LEFT_OFF = re.compile(r" and \d+ more$")
+# a figure in a run's log, as ngspice's print writes it: "pm_n = 6.2004800000e+01"
+LOGGED = re.compile(r"^(?P<name>[a-z]\w*) = (?P<value>\S+)\s*$")
 
 
 class CheckError(RuntimeError):
@@ -84,31 +97,114 @@ class Result:
         return abs(self.error) <= self.tolerance
 
 
-def parse_summary(text, bench, corner, where=""):
-    """Figures of one bench at one corner, and at one row's inputs, from `signoff sim`."""
-    found = None
+def label(bench, corner, where=""):
+    """A point as signoff sim names it, as in "tailloop tt_27 vcm=0.9"."""
+    return " ".join(part for part in (bench, corner, where) if part)
+
+
+def printed_points(text, bench, corner):
+    """Each row input that signoff sim printed a line for, for one bench at one corner."""
+    points = []
+    for line in text.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and match["bench"] == bench and match["corner"] == corner:
+            points.append(match["where"].strip())
+    return points
+
+
+def summary_line(text, bench, corner, where=""):
+    """What signoff sim printed after one point's label."""
+    found = []
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
         if (match and match["bench"] == bench and match["corner"] == corner
                 and match["where"].strip() == where):
-            found = match["figures"]
-    if found is None:
+            found.append(match["figures"])
+    if not found:
         at = f" {where}" if where else ""
         raise CheckError(f"no figures of bench {bench} at {corner}{at} in the simulator's output")
+    if len(found) > 1:
+        raise CheckError(f"{label(bench, corner, where)} is printed more than once")
+    return found[0]
+
+
+def parse_figures(line, point):
+    """The figures of one printed line; a voided run prints its fault in their place."""
+    fields = line.split(", ")
+    if "=" not in fields[0] or not re.fullmatch(r"\w+", fields[0].partition("=")[0]):
+        raise CheckError(f"{point}: signoff sim printed no figures: {line[:300]}")
     figures = {}
-    for field in LEFT_OFF.sub("", found).split(", "):
+    for field in fields:
         name, sep, value = field.partition("=")
         if not sep:
-            raise CheckError(f"{bench} {corner}: cannot read {field!r}")
+            raise CheckError(f"{point}: cannot read {field!r}")
 
         # a name printed more than once comes as its least and greatest value
         match = VALUE.fullmatch(value)
         if match is None:
-            raise CheckError(f"{bench} {corner}: {name} is not a number ({value!r})")
+            raise CheckError(f"{point}: {name} is not a number ({value!r})")
+        if name in figures:
+            raise CheckError(f"{point}: {name} is printed more than once")
         if match["high"] is None:
             figures[name] = float(match["low"])
         else:
             figures[name] = (float(match["low"]), float(match["high"]))
+    return figures
+
+
+def parse_summary(text, bench, corner, where=""):
+    """Figures of one bench at one corner, and at one row's inputs, from `signoff sim`."""
+    line = summary_line(text, bench, corner, where)
+    return parse_figures(LEFT_OFF.sub("", line), label(bench, corner, where))
+
+
+def read_log(folder, point):
+    """Every figure of one run from its run.log and post.log, in the summary's form."""
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = Path(folder) / name
+        if name == "post.log" and not path.exists():
+            continue
+        try:
+            lines = path.read_text().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckError(f"{point}: cannot read {path}: {error}") from None
+        for line in lines:
+            match = LOGGED.match(line.strip())
+            if match is None:
+                continue
+            try:
+                value = float(match["value"])
+            except ValueError:
+                raise CheckError(f"{point}: {match['name']} is not a number "
+                                 f"({match['value']!r}) in {path}") from None
+            if not math.isfinite(value):
+                raise CheckError(f"{point}: {match['name']} is {value} in {path}")
+            values.setdefault(match["name"], []).append(value)
+
+    # keep a repeated value once, and two different ones as their least and greatest
+    figures = {}
+    for name, numbers in values.items():
+        figures[name] = numbers[0] if len(set(numbers)) == 1 else (min(numbers), max(numbers))
+    return figures
+
+
+def run_folder(folder, bench, corner, where=""):
+    """The folder of one run under a signoff sim --out folder."""
+    return Path(folder) / "spec" / bench / re.sub(r"[^\w.+-]", "_", f"{corner} {where}".strip())
+
+
+def read_point(text, folder, bench, corner, where=""):
+    """Figures of one point: its printed line, or its run's logs where signoff cut that line.
+
+    The printed line is read first even when it is cut, because a run that ngspice voided
+    still leaves a log with figures, and only the line shows that signoff refused it.
+    """
+    point = label(bench, corner, where)
+    line = summary_line(text, bench, corner, where)
+    figures = parse_figures(LEFT_OFF.sub("", line), point)
+    if LEFT_OFF.search(line):
+        figures = read_log(run_folder(folder, bench, corner, where), point)
     return figures
 
 
@@ -129,52 +225,62 @@ def compare(figure, predicted, measured, kind, tolerance):
     raise ValueError(f"unknown comparison {kind!r}")
 
 
-def simulate(bench, corner):
-    """Run one bench on the schematics with signoff and return its figures."""
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner]
+def signoff_sim(bench, corner, folder):
+    """Run one bench on the schematics at one corner into folder, and return what it printed.
+
+    Exit 1 only says that a row is not met or a run was voided, which signoff judges and
+    the figures show, so it is not an error here.
+    """
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner,
+               "--samples", "0", "--out", str(folder)]
     print(f"check: {' '.join(command)}", flush=True)
+
+    # drop the last run, so that no stale log can be read
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=900)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
     except FileNotFoundError:
         raise CheckError("signoff is not on PATH") from None
-    if result.returncode != 0 and not excused_rows(result.stdout, read_pending()):
-        raise CheckError(f"signoff sim {bench} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return parse_summary(result.stdout, bench, corner, WHERE.get(bench, ""))
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"signoff sim {bench} at {corner} took over {TIMEOUT} s") from None
+    if result.returncode not in (0, 1):
+        raise CheckError(f"signoff sim {bench} at {corner} exited {result.returncode}: "
+                         f"{result.stdout[-400:]}{result.stderr[-400:]}")
+    return result.stdout
 
 
-def excused_rows(text, pending):
-    """True when every row that signoff sim names is met, or pending for the block.
+def check_folder(bench, corner):
+    """The --out folder of one bench's run at one corner."""
+    return RUNS / f"check_{bench}_{corner}"
 
-    The tailloop bench runs on the tail and fold cells, but the specification's
-    tail_loop_pm row is about the whole block, so signoff sim exits 1 with that row
-    not measured; a listed miss such as share_06 does the same. A row that is not met
-    and not pending, a line that cannot be read, or a failure with no row named is not
-    excused.
+
+def simulate(bench, corner, where=None):
+    """Figures of one bench at one corner, at the inputs of WHERE unless told."""
+    if where is None:
+        where = WHERE.get(bench, "")
+    folder = check_folder(bench, corner)
+    text = signoff_sim(bench, corner, folder)
+    return read_point(text, folder, bench, corner, where)
+
+
+def simulate_points(bench, corner, expected=()):
+    """Figures of every point that a bench printed at one corner, keyed by its row inputs.
+
+    A bench without rows has one point, keyed "". Each point of expected must be printed.
     """
-    named = [line for line in text.splitlines() if line.startswith("row ")]
-    if not named:
-        return False
-    for line in named:
-        match = ROW.match(line)
-        if match is None:
-            return False
-        if match["status"] in ("met", "met on the schematic"):
-            continue
-
-        # a miss on the schematic needs its own pending item, not the row's layout entry
-        item = match["row"] + ("/schematic" if match["status"].endswith("on the schematic") else "")
-        if f"{BLOCK}:spec:{item}" not in pending:
-            return False
-    return True
-
-
-def read_pending(path=PENDING):
-    """Keys of the open items in signoff/pending."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path} is missing") from None
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+    folder = check_folder(bench, corner)
+    text = signoff_sim(bench, corner, folder)
+    points = {where: read_point(text, folder, bench, corner, where)
+              for where in printed_points(text, bench, corner)}
+    if not points:
+        raise CheckError(f"no figures of bench {bench} at {corner} in the simulator's output")
+    for where in expected:
+        if where not in points:
+            raise CheckError(f"no figures of bench {bench} at {corner} {where} in the simulator's "
+                             f"output")
+    return points
 
 
 def predicted(design, loop, figure, corner):
@@ -185,11 +291,21 @@ def predicted(design, loop, figure, corner):
     if figure == "phase_1hz":
         # a negative loop has its transmission at 180 deg at low frequency
         return 180.0
-    table = "loop_predictions" if figure == "pm" else "predictions"
+    table = "loop_predictions" if figure in AT_LOOP else "predictions"
     values = entry[table].get(corner)
     if values is None:
         raise CheckError(f"the sizing record has no predictions of ht_tail_{loop} at {corner}")
-    return values[PREDICTED[figure]]
+    value = values.get(PREDICTED[figure])
+    if value is None:
+        raise CheckError(f"the sizing record has no {PREDICTED[figure]} of ht_tail_{loop} at "
+                         f"{corner}")
+
+    # the bench prints the loop gain in dB
+    if figure == "gain_10k":
+        if not value > 0:
+            raise CheckError(f"the predicted loop gain of ht_tail_{loop} at {corner} is {value!r}")
+        return 20 * math.log10(value)
+    return value
 
 
 def record_predicted(design, cell, what, figure, corner):
@@ -217,8 +333,48 @@ def single(figures, bench, name):
     return value
 
 
-def run(design, corner, simulator=simulate):
-    """Every check of both loops, the handover and the whole block at one corner; N first."""
+def cmrr_points(design, corner, measured):
+    """The CMRR at every VCM of the cmrr row, predicted against the cmrr bench.
+
+    measured maps the row's inputs as signoff prints them ("vcm=0.6") to the figures.
+    """
+    try:
+        predictions = design["haytail_ota"]["cmrr"][corner]
+    except KeyError:
+        raise CheckError(f"the sizing record has no CMRR predictions at {corner}") from None
+    by_vcm = {}
+    for where, figures in measured.items():
+        key, _, value = where.partition("=")
+        try:
+            by_vcm[float(value)] = figures
+        except ValueError:
+            raise CheckError(f"cmrr {corner}: cannot read the row's input {where!r}") from None
+        if key != "vcm":
+            raise CheckError(f"cmrr {corner}: the row's input is {key!r}, not vcm")
+    results = []
+    for key, entry in predictions.items():
+        vcm = float(key)
+        if vcm not in by_vcm:
+            raise CheckError(f"bench cmrr printed no figures at {corner} vcm={key}")
+        value = single(by_vcm[vcm], "cmrr", "cmrr_db")
+        expected = entry.get("cmrr_db")
+        if isinstance(expected, bool) or not isinstance(expected, (int, float)):
+            raise CheckError(f"the sizing record's CMRR at {corner} vcm={key} is not a number "
+                             f"({expected!r})")
+        results.append(compare(f"cmrr_{vcm:.2f}", expected, value, "level", CMRR_TOLERANCE))
+    if not results:
+        raise CheckError(f"the sizing record has no CMRR predictions at {corner}")
+    return results
+
+
+def run(design, corner, simulator=simulate, point_simulator=None):
+    """Every check of both loops, the handover and the whole block at one corner; N first.
+
+    point_simulator gives every point of the cmrr bench; a stand-in simulator gives them
+    itself, keyed by the row's inputs.
+    """
+    if point_simulator is None:
+        point_simulator = simulate_points if simulator is simulate else simulator
     measured = {}
     results = []
     for loop in LOOPS:
@@ -243,6 +399,9 @@ def run(design, corner, simulator=simulate):
         expected = record_predicted(design, "haytail_ota", "predictions of haytail_ota", figure,
                                     corner)
         results.append(compare(figure, expected, value, kind, tolerance))
+
+    # the CMRR at every VCM of the row
+    results += cmrr_points(design, corner, point_simulator("cmrr", corner))
     return results
 
 
@@ -254,15 +413,16 @@ def main(argv=None):
     parser.add_argument("--bench", help="only run this bench and print its figures")
     args = parser.parse_args(argv)
 
-    # one bench alone, under the same rule for rows about the whole block
+    # one bench alone, every point that it printed
     if args.bench:
         try:
-            figures = simulate(args.bench, args.corner)
+            points = simulate_points(args.bench, args.corner)
         except CheckError as error:
             print(f"check: {error}")
             sys.exit(1)
-        for name, value in figures.items():
-            print(f"{args.bench} {args.corner}: {name} = {value}")
+        for where, figures in points.items():
+            for name, value in figures.items():
+                print(f"{label(args.bench, args.corner, where)}: {name} = {value}")
         return
 
     with open(args.design) as handle:

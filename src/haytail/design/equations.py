@@ -89,6 +89,33 @@ def tail_admittance(frequency, ro, c_s, t):
     return (1.0 / ro + 2j * math.pi * np.asarray(frequency) * c_s) / (1 + t)
 
 
+def drain_feedthrough(frequency, gm, c_gd, r_gate, dominant):
+    """Current of Ms per volt on its drain through its own Cgd into the gate node.
+
+    The gate node is the loop's dominant pole, r_gate against the capacitance there,
+    so above that pole the divider Cgd / C(gate) acts as a conductance gm Cgd / C(gate).
+    """
+    omega = 2j * math.pi * np.asarray(frequency)
+    return gm * omega * c_gd * r_gate / (1 + np.asarray(frequency) * 1j / dominant)
+
+
+def drain_admittance(frequency, ro, c_db, feedthrough, t):
+    """Admittance into the drain of Ms with the loop closed: (1/ro + j 2 pi f Cdb + the Cgd
+    feedthrough) / (1 + T)."""
+    return (1.0 / ro + 2j * math.pi * np.asarray(frequency) * c_db + feedthrough) / (1 + t)
+
+
+def common_mode_current(frequency, ro, c_node, c_drain, feedthrough, follow, t):
+    """Common-mode current into a pair's drains per volt of VCM, complex.
+
+    The tail node follows VCM by `follow` into ro, c_node and Ms's Cgd feedthrough, and
+    the pair's Cgd (c_drain, both halves) injects into the drains. The loop senses the
+    drain current wherever it comes from, so it divides all of it by 1 + T(f).
+    """
+    omega = 2j * math.pi * np.asarray(frequency)
+    return (follow * (1.0 / ro + omega * c_node + feedthrough) + omega * c_drain) / (1 + t)
+
+
 def source_capacitance(c_sb_pair, c_sb_switch, c_db_tail, c_wiring=0.0):
     """Cs: what the tail node charges under common mode.
 

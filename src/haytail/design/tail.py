@@ -201,11 +201,21 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=N
     ro = 1 / ms.gds
     rof = eq.output_resistance(0.0, a, ro, k, beta)
     c_s = eq.source_capacitance(2 * half.csb, 2 * switch.csb, ms.cdb)
+
+    # admittance into Ms's drain and common-mode current into the drains at 10 kHz; the
+    # switch halves' gates stay put, so their Cgs loads the tail node too
+    t_10k = eq.loop_response(1e4, t0, dominant, list(poles.values()))
+    feedthrough = eq.drain_feedthrough(1e4, ms.gm, ms.cgd, r_gate, dominant)
+    yof = eq.drain_admittance(1e4, ro, ms.cdb, feedthrough, t_10k)
+    ycm = eq.common_mode_current(1e4, ro, c_s + 2 * switch.cgs, 2 * half.cgd, feedthrough,
+                                 follower_gain(half), t_10k)
     return {
         "itail": i_tail, "itail_ratio": i_tail / iref, "a": a, "k": k, "t0": t0,
         "rof": rof, "ro": ro, "flatness": follower_gain(half) / (rof * i_tail),
         "dominant": dominant, "crossover": fc, "pm": pm, "lag": lag, "gain_10k": gain_10k,
-        "poles": poles, "c_gate": c_gate, "c_mim": c_mim, "c_s": c_s,
+        "poles": poles, "c_gate": c_gate, "c_mim": c_mim, "c_s": c_s, "c_ms": ms.cdb,
+        "ycm_10k": float(abs(ycm)), "yof_10k": float(abs(yof)), "c_gd_ms": ms.cgd,
+        "r_gate": r_gate,
         "v_tail": v_tail, "v_gate": v_gate, "v_dp": v_dp, "v_sense": vdd - mirror.vgs,
         "gm_ms": ms.gm, "sign": loop_sign(d), "beta": beta,
     }
