@@ -15,8 +15,10 @@ summing stage, backed by single-device operating points and a 30-sample
 mismatch run, and B1 to B3 were found while the floating IB and the bias cell
 were built and the whole block was first simulated. Rows U1 to U4 come from a
 fourth reading of the handover at VCM 0.6 V, backed by a schematic core of both
-pairs, both loops and the summing stage at 10 kHz. The plan was fixed for
-every row without easing any requirement or limit of the specification.
+pairs, both loops and the summing stage at 10 kHz. Rows C1 to C5 were found
+while the CMRR prediction was held against the cmrr and tail benches and the
+deep-N-well study was run. The plan was fixed for every row without easing any
+requirement or limit of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -327,8 +329,9 @@ every row without easing any requirement or limit of the specification.
        sinks (2.30 % and 2.69 %). The cmrr bench's 40 fixed-seed samples at
        tt, 27 C and VCM 0.9 V give a least of 68.1 dB and a median of
        75.4 dB on the schematic against the row's 60 dB (CMRR report). The
-       offset and mismatch CMRR predictions are pending as
-       ``haytail:offset_cmrr``.
+       prediction from the kit's mismatch model gives a worst offset of
+       7.56 mV against 6.28 mV and a least CMRR of 64.8 dB against the
+       samples' 68.1 dB (CMRR report). The deep-N-well study is C5.
    * - T2. The floating IB has 62 to 95 mV of headroom at the cold corners
      - At ss, −40 C the floating element between the top and bottom mirror
        gates had 1.8 V − 1.098 V − 0.640 V = 62 mV with one 5/0.5 finger a
@@ -488,11 +491,14 @@ every row without easing any requirement or limit of the specification.
      - The budget line is Vos_sys · abs(d ln(Gm)/dVCM) ≤ 5e-5 at every VCM
        of the row. The cmrr bench prints both factors, with the slope from
        points 10 mV either side.
-     - The cmrr bench gives +0.417 (fs), −0.403 (tt), −0.501 (sf) and
-       −0.523 per volt (ff) at 0.6 V, −40 C, and the product is at most
-       16.8e-6 at every VCM and corner. At fs, −40 C, 0.6 V the product
-       gives 95.5 dB against the bench's 97.0 dB, a hand check that
-       ``make cmrr-report`` holds within 2 dB (CMRR report).
+     - The cmrr bench, with OUT held while it steps VCM (C2), gives +0.426
+       (fs), −0.392 (tt), −0.487 (sf) and −0.510 per volt (ff) at 0.6 V,
+       −40 C, and the product is at most 17.2e-6 at every VCM and corner. At
+       fs, −40 C, 0.6 V the product gives 95.3 dB against the bench's
+       97.0 dB, a hand check that ``make cmrr-report`` holds within 2 dB
+       (CMRR report). The prediction carries the term at every corner and
+       VCM, and ``make prediction-test`` holds its CMRR at tt, 27 C within
+       6 dB at every VCM of the row (at most 4.2 dB apart, at 0.65 V).
    * - U3. Under mismatch the N pair's own switch halves set the CMRR at
        0.6 V cold
      - 2 mV on one N switch half gave 44.2 dB at fs, −40 C and 47.4 dB at
@@ -524,6 +530,84 @@ every row without easing any requirement or limit of the specification.
        the −40 C corners, 0.59 to 0.61 V, the held DC point reads 1.9 to
        20.0 dB lower than the follower's, except at fs, −40 C, 0.61 V, where
        it reads 3.0 dB higher (CMRR report).
+   * - C1. The common-mode gain has a third term, the summing stage's own
+     - At tt, 27 C and VCM 0.70 V, where Vos_sys crosses zero, Vos_sys ·
+       d ln(Gm)/dVCM gave about 130 dB against the bench's 117.6 dB. With
+       OUT shifted in the DC path to null the offset, a common-mode gain of
+       1.7e-6 at 0.7 V and 1.9e-6 at 0.9 V was left, nearly the same at
+       1 kHz as at 10 kHz, in a trial deck at tt, 27 C. The summing stage's
+       offset current moves with VCM while OUT stays put, because the pair
+       and switch halves' gds on the fold nodes set how each output branch
+       departs from its diode branch.
+     - moderate
+     - The CMRR prediction carries a fold term, the change of that offset
+       current with VCM at a fixed OUT over Gm, beside the offset and tail
+       terms. It sets the CMRR near the zero crossing of Vos_sys at about
+       110 to 120 dB, far above the row.
+     - ``make prediction-test`` holds the predicted CMRR at tt, 27 C within
+       6 dB at all 13 VCM points, at most 4.2 dB apart. At the other corners
+       11 points lie further apart, each where the bench reads at least
+       109.8 dB (CMRR report).
+   * - C2. Gm also moves with OUT, and the bench's slope moved OUT with VCM
+     - At tt, 27 C and VCM 0.9 V, d ln(Gm)/dVCM read 0.064 per volt with OUT
+       following VCM, 0.075 with OUT held, and −0.011 per volt of OUT alone,
+       in a trial deck. At 10 kHz the common mode moves the inputs and not
+       OUT, so the held slope is the one in the common-mode gain. The U2
+       figures were taken with OUT following.
+     - moderate
+     - The cmrr bench steps its level shift with VCM when it takes ``gm_lo``
+       and ``gm_hi``, so OUT stays where the follower puts it.
+     - The bench gives 0.075 per volt at tt, 27 C and VCM 0.9 V against
+       0.077 predicted (CMRR report, predictions report).
+   * - C3. Ms's own Cgd sets the tail admittance at 10 kHz, not A
+     - The tail bench at tt, 27 C read 4.02e-9 S into the drain of Ms at
+       10 kHz, against 1.72e-9 S from (1/ro + j2πf Cdb)/(1 + T). The drain
+       feeds the gate node through Cgd, and above the gate pole that gives
+       gm Cgd/C(gate), whose ratio to T is j2πf Cgd/(βk) whatever A is. A
+       collapse of A therefore moves the common-mode current into the drains
+       by only 6.9 dB at 10 kHz, while the loop gain there falls 15.9 dB.
+     - moderate
+     - The prediction carries the feedthrough in the drain admittance and
+       in the common-mode current into the drains, with the pair's Cgd,
+       which the loop also takes out. The min-L patch is planted against the
+       prediction test on the N loop's gain at 10 kHz (``min_l_loop_10k``).
+     - ``make prediction-test`` at tt, 27 C: ``ycm_n`` 0.5 dB, ``yof_n``
+       0.3 dB and ``gain_10k_n`` 0.4 dB from the prediction. Under the
+       patch they lie 6.9, 7.1 and −15.9 dB from it (CMRR report).
+   * - C4. Under mismatch only the currents into OUT reach the common-mode
+       gain
+     - T1's equation sums the pair's threshold steps into the offset that
+       multiplies the slope of Gm. A threshold step is a voltage at the
+       input, the same at every VCM, so it drops out of the common-mode gain.
+       The mirrors, the switch halves and the tails put a current into OUT,
+       which Gm refers to the input and which moves with Gm.
+     - moderate
+     - The mismatch prediction keeps both: the current terms alone set the
+       least CMRR, and all terms set the worst offset.
+     - At tt, 27 C and VCM 0.9 V: worst of 40 offsets 7.56 mV predicted
+       against 6.28 mV, sigma 3.08 mV against 2.69 mV, least CMRR 64.8 dB
+       against 68.1 dB (CMRR report).
+   * - C5. A deep-N-well N pair gains CMRR above 0.8 V and loses it at 0.6 V
+       and in the N loop's margin
+     - The study puts the N pair and its switch in their own P-well over deep
+       N-well with the body on TAIL and the kit's P-well to deep-N-well
+       junction on TAIL (363 fF at tt, 27 C, 0.9 V), on the schematics. At
+       0.9 V the CMRR rises 5 to 17 dB and the least of 40 samples from
+       68.1 to 80.7 dB, but at 0.6 V it falls by up to 15.3 dB (fs, 85 C),
+       and the N loop's least margin over 0.6, 0.9 and 1.2 V falls from
+       59.3 to 45.8 deg against the 45 deg row, because the tail pole falls
+       from 5.9 to 3.8 MHz (tt, 27 C, predicted). The kit's junction model
+       carries a series resistance of 0.9 nOhm that failed the operating
+       point at tt, 85 C, so the study uses the kit's card without it.
+     - moderate
+     - None. The drawn design keeps the N pair's body on VSS and meets both
+       rows on the schematic. The study stays a study, and the cells are not
+       changed. The prediction misses the study's least of 40 samples
+       (96.4 dB against 80.7 dB), which stands as a listed miss in
+       ``signoff/pending``.
+     - ``make cmrr-report`` (``make dnw-study``) on the study's own
+       configuration ``signoff/study_dnw.toml``, 15 corners at 0.6, 0.9 and
+       1.2 V and 40 samples at tt, 27 C, 0.9 V (CMRR report).
    * - H1. The N pair's cold exit left the N switch no room
      - Found while the input pairs were sized by hand. At fs, −40 C a 40/1
        nfet at 0.4 uA with 0.1 V across Ms exits at VCM 0.669 V, against the

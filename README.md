@@ -19,7 +19,7 @@ Every item that is not built or not met stands in `signoff/pending` with its rea
 - The loop and tailloop benches run at every VCM point of the cmrr row, not only at 0.9 V, as the project's own gating rows (built: `dc_gain_vcm`, `ugb_vcm`, `phase_margin_vcm` and `tail_loop_pm_vcm`).
 - One floating IB feeds both diode branches of the summing stage, so that no difference of two separate IBs flows into OUT (built).
 - Both switch gates sit on one node, which follows the N pair's exit, so there is one handover and it lies below VCM 0.6 V (built). A second, lower node for the P switch, or a wider P switch, leaves the N pair's own slope of Gm uncancelled at 0.6 V cold and is not built (U1).
-- The CMRR equation carries the term Vos_sys · d ln(Gm)/dVCM, held to at most 5e-5 at every VCM of the cmrr row (U2). The cmrr bench prints both factors (built), and the CMRR prediction must carry the term with Vos_sys from the DC gain at the follower's DC point (U4).
+- The CMRR equation carries the term Vos_sys · d ln(Gm)/dVCM, held to at most 5e-5 at every VCM of the cmrr row (U2). The cmrr bench prints both factors, and the CMRR prediction carries the term with Vos_sys from the DC gain at the follower's DC point (built, U4).
 - The cmrr rows are run at the follower's DC point (OUT = VCM), held by a path that closes the loop at DC only, and the CMRR with OUT held at 0.9 V is printed at 0.59 to 0.61 V (built, U4). The CMRR of 40 samples at VCM 0.6 V at tt_27 and fs_m40 is printed beside the mismatch row, which no row of the specification judges (built, U3); the datasheet must carry it too.
 
 Ports of each pair cell:
@@ -96,12 +96,13 @@ make test
 | `make hand-sizing` | the input pairs' operating points at the 15 corners, one ngspice run a corner, and the tables of `reports/hand_sizing.md` |
 | `make netlists` | `cells/*.spice` from the templates in `cells/templates` |
 | `make layout`, `make guard-rings` | the pair layouts and their guard-ring check |
-| `make sim` | the tail, op, loop, tailloop, tailloop_cells, cmrr and handover benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells; handover runs through `python -m haytail.design.check --bench`, because `signoff sim` exits 1 while share_06 stands as a listed miss |
-| `make prediction-test` | both tails', the handover's and the whole block's predictions against ngspice at tt_27 |
+| `make sim` | the tail, op, loop, tailloop, tailloop_cells, cmrr and handover benches at tt_27 on the schematics, and pair_cm at tt_27 on the extracted pair cells |
+| `make prediction-test` | both tails', the handover's and the whole block's predictions, the CMRR at every VCM of the row among them, against ngspice at tt_27 |
 | `make mismatch-check` | each chosen mirror and IB sink against a 40-sample Monte Carlo of its pair |
 | `make signoff` | `signoff run signoff/haytail_ota.toml` |
 | `make pair-report` | `reports/pair_symmetry.md` from the last `make signoff`, with its hand check |
-| `make cmrr-report` | `reports/cmrr.md` and its plot: the cmrr row on the schematics, 40 samples at VCM 0.6 V at tt_27 and fs_m40, and the row on a copy of the sources with the min-L fault planted, with its hand check; about 7 minutes on 8 cores |
+| `make cmrr-report` | `reports/cmrr.md` and its plot: the cmrr row on the schematics, 40 samples at VCM 0.6 V at tt_27 and fs_m40, the row and the N loop at 10 kHz on a copy of the sources with the min-L fault planted, the prediction against all of them, a hand check and the deep-N-well study |
+| `make dnw-study` | the deep-N-well study alone, on the study's own configuration `signoff/study_dnw.toml`; it reads the drawn design's row from the last `make cmrr-report` |
 
 The build needs these tools on the machine:
 
@@ -117,7 +118,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ## Sign-off configuration
 
-`signoff/haytail_ota.limits.toml` is an equal copy of the locked specification table, and `signoff/haytail_ota.toml` includes it and lists every cell of the plan. A cell that is not drawn yet has `layout = ""`, which signoff only notes, so its row in `signoff/pending` is a project row under `haytail:cells`. Refresh the copy of the lock with `rsync -rl --exclude pending` from the shared lock folder and check it with `signoff lock`.
+`signoff/haytail_ota.limits.toml` is an equal copy of the locked specification table, and `signoff/haytail_ota.toml` includes it and lists every cell of the plan. A cell that is not drawn yet has `layout = ""`, which signoff only notes, so its row in `signoff/pending` is a project row under `haytail:cells`. Refresh the copy of the lock with `rsync -rl --exclude pending` from the shared lock folder and check it with `signoff lock`. `signoff/study_dnw.toml` is the deep-N-well study's own configuration, which `make dnw-study` runs with `signoff sim` on study netlists that `python -m haytail.dnw` writes into `build/study_dnw/cells`. It is never signed off.
 
 ## Layout
 
@@ -162,7 +163,9 @@ Because the floating device's source sits on the bottom mirror's gate, the P pai
 
 The whole block is predicted last (`sizing/ota.toml`, `haytail.design.ota`) as the loop and op benches run it, a unity-gain follower at VCM 0.9 V with 1 pF on OUT. Only the N pair conducts there, so Gm is one N half's gm and the DC gain is Gm times the two output cascodes' resistances in parallel. The mirrors' drains are taken 150 mV from their rails at 27 C, where the cascode gates from `ht_bias` hold them, and the margin is scaled with absolute temperature. The tables step VDS by 0.1 V at that knee, so the output devices' gds is fitted through three swept points as a + b exp(−VDS/τ) instead of being blended. The UGB is Gm over the load plus the capacitance at OUT, which in the follower includes the input devices' gates on INN. The phase margin is 90 deg less the lag at the UGB of the pole at DNN and of the doublet that the DP half's path through the top mirror (DPN and SENSEN) makes. The N loop senses that half, and its loop gain near the UGB shrinks the doublet. The supply current is the sum of the bias cell's items at their nominal ratios.
 
-`make prediction-test` runs the tail, tailloop, handover, loop and op benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %, and for the whole block at VCM 0.9 V the gain within 3 dB, the UGB within 25 %, the follower's phase margin within 10 deg and the supply current within 10 %. The P tail's flatness is a listed miss (`reports/tail_p.md`). A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it. The minimum-L patch is also planted against the cmrr and cmrr_mismatch rows (`min_l_cmrr`, `min_l_cmrr_mismatch`). signoff judges them only once the block is drawn, because until then both rows fail without the fault. On the schematics neither row fails under the patch, because at 10 kHz the tail admittance is mostly the source capacitance (design review R6), so both stand in `signoff/pending` with their figures (`reports/cmrr.md`).
+The CMRR is predicted last (`haytail.design.cmrr`), at every corner and every VCM of the cmrr row with OUT at VCM, as the cmrr bench runs it. The common-mode gain, referred to the input, has three terms. The offset term is −Vos_sys · d ln(Gm)/dVCM. Vos_sys is the current that the summing stage sinks from OUT, over Gm: each output branch passes exactly its diode branch's current where its drain sits at the mirror's gate (SENSEN or SENSEP), and away from there the integral of its own conductance, so OUT balances between the two gates and Vos_sys falls with VCM as 1/A0. The slope of Gm comes from the split of each side's current between its pair half and its switch half, each tail's movement with its node by 1/(Rof Itail), and the body effect as d ln(1 + gmb/gm)/dVSB, all from small-signal terms at one operating point, because finite differences of the tables' linear blend between their VSB and VDS points are noisier than the slope. The fold term is the change of the summing stage's offset current with VCM while OUT stays put, through the pair and switch halves' gds on the fold nodes. The tail term is the common-mode current into each pair's drains at 10 kHz, (follow · (1/ro + j2πf Cs + the feedthrough of Ms's drain through its Cgd into the gate node) + j2πf · Cgd of the halves) / (1 + T), times abs(1 − H) of the mirror that takes the diode half to OUT, over 2 Gm. The CMRR is −20 log(abs(offset term + fold term) + tail term). The mismatch row is predicted at its VCM from the kit's mismatch model: the mirrors, the switch halves and the tails put a current into OUT that moves with Gm, while the pair halves' threshold steps are a voltage at the input that adds to the offset and not to the common-mode gain. The worst of 40 is the expected largest magnitude of 40 normal draws, 2.43 sigma.
+
+`make prediction-test` runs the tail, tailloop, handover, loop, op and cmrr benches at tt_27 and holds, for both loops, Rof and the tail's flatness against VCM within 6 dB, the common-mode current into the pair's drains (`ycm`), the admittance into the drain of Ms (`yof`) and the loop gain (`gain_10k`) at 10 kHz within 6 dB, A within 3 dB, Itail/Iref within 5 % of 2, the loop margin within 10 deg and the loop phase at 1 Hz within 10 deg of 180, and for the handover the gate node within 10 mV, each exit within 30 mV, the handover's centre within 15 mV, and the share and df/dVCM at 0.6 V within 25 %, and for the whole block at VCM 0.9 V the gain within 3 dB, the UGB within 25 %, the follower's phase margin within 10 deg and the supply current within 10 %, and the CMRR at every VCM of the cmrr row within 6 dB. The P tail's flatness is a listed miss (`reports/tail_p.md`). The check takes its figures from what `signoff sim` prints and leaves, fails on a figure that is missing or cannot be read and on any exit other than 0 and 1, and leaves each row's verdict to signoff. A patch that drops the (1 + beta k A) factor (`tests/faults/rof_factor.patch`) and one that draws the N loop's current amplifier at the kit's minimum L (`tests/faults/min_l_tail.patch`) are `[[fault]]` entries that must fail it. The minimum-L patch is also planted against the cmrr and cmrr_mismatch rows (`min_l_cmrr`, `min_l_cmrr_mismatch`). signoff judges them only once the block is drawn, because until then both rows fail without the fault. On the schematics neither row fails under the patch, because at 10 kHz the tail admittance is mostly the source capacitance (design review R6), so both stand in `signoff/pending` with their figures (`reports/cmrr.md`). A third entry of the same patch, `min_l_loop_10k`, fails the prediction test on the N loop's gain at 10 kHz, which the CMRR's tail term divides by.
 
 ## Benches
 
@@ -173,10 +176,10 @@ The op, loop and tailloop benches run the whole block as a unity-gain follower (
 | `benches/op.sp` (op) | the supply current `idd` in uA, each tail, each Iref, the floating IB and both IB copies, the floating IB's headroom, both cascode gates, the switch-gate node, the top and bottom mirrors' drain margins, `ib_ratio` (the floating IB over each loop's copy, N first), and after a VDD ramp from 0 to 1.8 V in 10 us each current's last crossing of its 1 % band (`t_start`, the latest, in us) and its distance from the operating point at 100 us (`start_dev`, the worst) |
 | `benches/loop.sp` (loop) | the follower's loop broken between OUT and INN by two injections: `gain_db` at 1 Hz, `ugb` in kHz, `pm` and the phase at 1 Hz |
 | `benches/tailloop.sp` (tailloop) | each tail loop broken at the gate of its Ms: the gate is driven through a source in series with 1 F, and in a second run the amplifier's input node is held by 1 F, which leaves the gate's own load, so the loop gain is the ratio of the two source currents less one. `pm` printed once for each loop (N first), crossover, gain at 1 Hz and 10 kHz, loop phase at 1 Hz (180 deg for a negative loop) |
-| `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other pair off and its switch carrying that pair's tail, and its compliance edge (N below 0.9 V, P above 0.5 V), and the start-up of both loops (N figures first, suffixes `_n` and `_p`) |
+| `benches/tail.sp` (tail) | both pairs, both loops and the summing stage, each pair on its own inputs: Itail, Itail/Iref and A of each loop, the floating IB's headroom, Rof and the flatness against VCM at 1 Hz, each tail over VCM with the other pair off and its switch carrying that pair's tail, and its compliance edge (N below 0.9 V, P above 0.5 V), the start-up of both loops, and at 10 kHz the common-mode current into each pair's drains per volt of VCM (`ycm`, S) and the admittance into the drain of Ms with the loop closed (`yof`, S) (N figures first, suffixes `_n` and `_p`) |
 | `benches/tailloop_cells.sp` (tailloop_cells) | both pairs on one VCM (0.9 V unless a row sets `vcm`) with both switch gates on the replica's node; with `half=1` it first finds the handover's centre by a VCM ramp with 1 mV of differential input and prints it as `vcm_half`. Each loop is broken in turn at its tail node by two injections, with the same figures as tailloop, and then at the gate of Ms as tailloop breaks it (`gate_pm_n`, `gate_pm_p` and their crossovers and gains at 1 Hz) |
 | `benches/handover.sp` (handover) | both pairs, both loops and the summing stage with both switch gates on the replica's node, VCM ramped from 0.2 to 1.3 V at 0.1 V/ms: the gate node `vsw`, each tail's worst deviation from its 0.9 V value from 0.3 to 1.3 V (`dev_n`, `dev_p`), each pair's Gm for 1 mV of input less the zero-input drain difference, `gm_spread` within 0.6 to 1.2 V, `vcm_half`, `share_06`, `dfdv_06`, the allowed abs(Vos_n − Vos_p) = 5e-5 / dfdv_06 (`vos_allowed`), and with both switches off each pair's exit, where its tail leaves 1 % of its value at 0.9 V (N) or 0.5 V (P) (`n_exit`, `p_exit`) |
-| `benches/cmrr.sp` (cmrr) | both inputs driven through equal networks (1 F from an AC source, 1 GH from the DC level, INP from VCM and INN from OUT), so the follower is closed at DC only and each mismatch sample keeps its offset: `cmrr_db` = 20 log(Adm/Acm) at 10 kHz into 1 pF, `vos_sys` = V(INN) − V(INP) in uV, `gm_n` and `gm_p` of each pair's INP half in uS, the block's Gm with OUT shorted `vcm_step` below and above VCM (`gm_lo`, `gm_hi`), and `dlngm` = d ln(Gm)/dVCM from the post script `benches/cmrr_post.py`. At VCM 0.6 V only it adds the CMRR 10 mV below and above (`cmrr_lo_db`, `cmrr_hi_db`) and at all three points with OUT held at 0.9 V (`cmrr_hold_lo_db`, `cmrr_hold_db`, `cmrr_hold_hi_db`, with `vos_hold*` and `vout_hold*`) |
+| `benches/cmrr.sp` (cmrr) | both inputs driven through equal networks (1 F from an AC source, 1 GH from the DC level, INP from VCM and INN from OUT), so the follower is closed at DC only and each mismatch sample keeps its offset: `cmrr_db` = 20 log(Adm/Acm) at 10 kHz into 1 pF, `vos_sys` = V(INN) − V(INP) in uV, `gm_n` and `gm_p` of each pair's INP half in uS, the block's Gm with OUT shorted `vcm_step` below and above VCM with OUT held where the follower puts it (`gm_lo`, `gm_hi`), and `dlngm` = d ln(Gm)/dVCM from the post script `benches/cmrr_post.py`. At VCM 0.6 V only it adds the CMRR 10 mV below and above (`cmrr_lo_db`, `cmrr_hi_db`) and at all three points with OUT held at 0.9 V (`cmrr_hold_lo_db`, `cmrr_hold_db`, `cmrr_hold_hi_db`, with `vos_hold*` and `vout_hold*`) |
 | `benches/pair_cm.sp` (pair_cm) | each pair cell alone with an ideal tail current and ideal drain sources, N at VCM 0.9 V and P at 0.5 V: Gm of one half, the common mode to differential transconductance and their ratio in dB at 10 kHz (`cmrr_n_db`, `cmrr_p_db`) |
 
 The tail, tailloop_cells and handover benches run on the tail, fold and bias cells with ideal references: Iref, both IB copies' reference diodes, the floating IB's replica current (0.2 uA) and the cascode gates (0.55 and 0.75 V, as the sizing takes them), with the switch-gate node from `ht_bias` on its own 0.2 uA reference. tailloop_cells finds the handover's centre from the pairs' drain currents, which the whole block does not bring out, so the project's row `tail_loop_pm_half` stays on it. On tailloop_cells at the handover's centre, the gate-node break gives both margins within 0.04 deg and both gains at 1 Hz within 0.01 dB of the tail-node break at all 15 corners.
@@ -191,8 +194,8 @@ The op bench reads currents from device probes of the tail, fold and bias cells,
 | `reports/hand_sizing.md` | the hand sizing of the input pairs |
 | `reports/pair_symmetry.md` | each pair cell's extracted drain capacitances, its common-mode row at every corner and a hand check |
 | `reports/gmid.md` | the gm/ID curves of both devices at tt, 27 C |
-| `reports/predictions.md` | the summing stage's mirrors, both tails' predicted figures and the whole block's gain, UGB, follower margin and supply current at every corner |
+| `reports/predictions.md` | the summing stage's mirrors, both tails' predicted figures, the whole block's gain, UGB, follower margin and supply current at every corner, and its CMRR with the three terms at every corner and VCM of the row and under mismatch |
 | `reports/tail_n.md`, `reports/tail_p.md` | each tail loop measured at every corner, the floating IB's headroom and the tails' spread under mismatch |
 | `reports/ota.md` | the whole block at every corner: supply current item by item, tails, floating IB, start-up, follower gain, UGB and margin, and both tail loops over VCM, with the predictions |
-| `reports/cmrr.md` | CMRR against VCM at every corner on the schematics, the cold corners at 0.59 to 0.61 V at both DC points, Vos_sys and d ln(Gm)/dVCM, each pair's gm, 40 samples at 0.9 and 0.6 V, the min-L fault's figures and a hand check |
+| `reports/cmrr.md` | CMRR against VCM at every corner on the schematics, the cold corners at 0.59 to 0.61 V at both DC points, Vos_sys and d ln(Gm)/dVCM, each pair's gm, 40 samples at 0.9 and 0.6 V, the prediction against all of them, the min-L fault's figures, a hand check, and the deep-N-well study beside the drawn design |
 | `reports/exit_band.md` | the handover at every corner: exits, gate node, share and slope at 0.6 V, Gm spread, tail flatness and both loops' margins at the handover, with the predictions and the attempts on the share |
