@@ -605,15 +605,17 @@ def render(row, low, fault, plot_name, design, loops, study):
 
 The operating point is solved with reltol 1e-6, because the offset is tens of microvolts on 0.9 V and at the default tolerances a solve started from node voltages near the answer stopped 19 uV from the output of a full solve, in a trial at tt_27.
 
-You make every figure below, the plot and this file with `make cmrr-report`. It runs these commands on the schematics, and then the first of them again on a copy of the sources in `build/fault_min_l_cmrr` with `tests/faults/min_l_tail.patch` planted:
+You make every figure below, the plot and this file with `make cmrr-report`. It runs these commands on the schematics, then the first and the last two again on a copy of the sources in `build/fault_min_l_cmrr` with `tests/faults/min_l_tail.patch` planted, and then `make dnw-study` for the last section:
 
 ```
 signoff sim signoff/haytail_ota.toml cmrr --schematic --out build/signoff/cmrr_row
 signoff sim signoff/haytail_ota.toml cmrr --schematic --corner tt_27 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_tt_27
 signoff sim signoff/haytail_ota.toml cmrr --schematic --corner fs_m40 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_fs_m40
+signoff sim signoff/haytail_ota.toml tail --schematic --corner tt_27 --out build/signoff/cmrr_tail
+signoff sim signoff/haytail_ota.toml tailloop --schematic --corner tt_27 --at vcm=0.9 --out build/signoff/cmrr_tailloop
 ```
 
-The runs were made with ngspice 45 on the sources of the commit that added this report. Nothing was extracted, because `haytail_ota` has no layout yet.
+The predictions are read from `build/design.json`, which `make size` writes. The runs were made with ngspice 45 on the sources of the commit that added this report. Nothing was extracted, because `haytail_ota` has no layout yet.
 
 ## CMRR against VCM
 
