@@ -498,7 +498,7 @@ requirement or limit of the specification.
        97.0 dB, a hand check that ``make cmrr-report`` holds within 2 dB
        (CMRR report). The prediction carries the term at every corner and
        VCM, and ``make prediction-test`` holds its CMRR at tt, 27 C within
-       6 dB at every VCM of the row (at most 4.2 dB apart, at 0.65 V).
+       6 dB at every VCM of the row (at most 4.3 dB apart, at 0.65 V).
    * - U3. Under mismatch the N pair's own switch halves set the CMRR at
        0.6 V cold
      - 2 mV on one N switch half gave 44.2 dB at fs, −40 C and 47.4 dB at
@@ -545,7 +545,7 @@ requirement or limit of the specification.
        terms. It sets the CMRR near the zero crossing of Vos_sys at about
        110 to 120 dB, far above the row.
      - ``make prediction-test`` holds the predicted CMRR at tt, 27 C within
-       6 dB at all 13 VCM points, at most 4.2 dB apart. At the other corners
+       6 dB at all 13 VCM points, at most 4.3 dB apart. At the other corners
        11 points lie further apart, each where the bench reads at least
        109.8 dB (CMRR report).
    * - C2. Gm also moves with OUT, and the bench's slope moved OUT with VCM
@@ -603,7 +603,7 @@ requirement or limit of the specification.
      - None. The drawn design keeps the N pair's body on VSS and meets both
        rows on the schematic. The study stays a study, and the cells are not
        changed. The prediction misses the study's least of 40 samples
-       (96.4 dB against 80.7 dB), which stands as a listed miss in
+       (96.3 dB against 80.7 dB), which stands as a listed miss in
        ``signoff/pending``.
      - ``make cmrr-report`` (``make dnw-study``) on the study's own
        configuration ``signoff/study_dnw.toml``, 15 corners at 0.6, 0.9 and

@@ -44,35 +44,21 @@ class Corner:
     cache: dict = field(default_factory=dict, repr=False)
 
 
-def side(corner, polarity, vcm, scale=1.0):
+def side(corner, polarity, vcm):
     """One pair cell's pair half and switch half on their source node, from its own rail."""
     b = corner.fold_bias
     vdd = b["vdd"]
-    current = b["i_half"] * scale
     pair = corner.pairs[polarity]
     table, temp = corner.table, corner.temp
     if polarity == "n":
         gate, switch_gate, drain = vcm, corner.vsw, vdd - corner.margins["top"]
     else:
         gate, switch_gate, drain = vdd - vcm, vdd - corner.vsw, vdd - corner.margins["bottom"]
-
-    # a pair in its own well has its body on the source, so every device sees VSB = 0
-    if polarity == "n" and corner.body_at_source:
-        def halves(node):
-            pair_half = tail.at_vgs(table, pair, temp, max(gate - node, 0.0), vds=drain - node)
-            switch_half = tail.at_vgs(table, pair, temp, max(switch_gate - node, 0.0),
-                                      vds=drain - node)
-            return pair_half, switch_half
-
-        top = max(gate, switch_gate)
-        excess = lambda node: sum(point.id for point in halves(node)) - current
-        node = 0.0 if excess(0.0) <= 0 else brentq(excess, 0.0, top, xtol=1e-7)
-        pair_half, switch_half = halves(node)
-        return node, pair_half, switch_half
-
-    node, pair_half, _ = handover.split(table, pair, temp, current, gate, switch_gate, drain)
+    own_well = polarity == "n" and corner.body_at_source
+    node, pair_half, _ = handover.split(table, pair, temp, b["i_half"], gate, switch_gate, drain,
+                                        body_on_source=own_well)
     switch_half = tail.at_vgs(table, pair, temp, max(switch_gate - node, 0.0), vds=drain - node,
-                              vsb=node)
+                              vsb=0.0 if own_well else node)
     return node, pair_half, switch_half
 
 
@@ -105,7 +91,19 @@ def branch_cascode(corner, which, vout):
 def branch_conductance(corner, which, node_resistance, vout):
     """Conductance into one output cascode's drain with OUT at `vout`."""
     gm, gds = branch_cascode(corner, which, vout)
-    return 1 / (1 / gds + node_resistance + gm * node_resistance / gds)
+    return 1 / eq.cascode_resistance(gm, 0.0, 1 / gds, node_resistance)
+
+
+def branch_integral(corner, which, node_resistance, start, stop, integrand):
+    """The integral from start to stop in OUT of integrand(gm + gmb, gds, conductance) of one
+    output branch."""
+    grid = np.linspace(start, stop, BRANCH_POINTS)
+    values = []
+    for x in grid:
+        gm, gds = branch_cascode(corner, which, float(x))
+        values.append(integrand(gm, gds, branch_conductance(corner, which, node_resistance,
+                                                             float(x))))
+    return integrate.simpson(values, x=grid)
 
 
 def mirror_point(corner, which):
@@ -122,7 +120,7 @@ def mirror_point(corner, which):
     return corner.cache[key]
 
 
-def fold(corner, vcm, vout, scales=(1.0, 1.0)):
+def fold(corner, vcm, vout):
     """Both sides, Gm, and the summing stage's current into OUT at one VCM and one OUT.
 
     Each output branch passes exactly its diode branch's current when its drain sits at
@@ -132,8 +130,8 @@ def fold(corner, vcm, vout, scales=(1.0, 1.0)):
     to OUT. It is zero where OUT balances.
     """
     vdd = corner.fold_bias["vdd"]
-    node_n, half_n, switch_n = side(corner, "n", vcm, scales[0])
-    node_p, half_p, switch_p = side(corner, "p", vcm, scales[1])
+    node_n, half_n, switch_n = side(corner, "n", vcm)
+    node_p, half_p, switch_p = side(corner, "p", vcm)
     top, top_gds = mirror_point(corner, "top")
     bottom, bottom_gds = mirror_point(corner, "bottom")
     r_dnn = eq.parallel(1 / top_gds, 1 / half_n.gds, 1 / switch_n.gds)
@@ -141,13 +139,8 @@ def fold(corner, vcm, vout, scales=(1.0, 1.0)):
     sensen, sensep = vdd - top.vgs, bottom.vgs
 
     def current(v):
-        ends = {"top": sensen, "bottom": sensep}
-        total = 0.0
-        for which, node in (("top", r_dnn), ("bottom", r_dnp)):
-            grid = np.linspace(ends[which], v, BRANCH_POINTS)
-            values = [branch_conductance(corner, which, node, float(x)) for x in grid]
-            total += integrate.simpson(values, x=grid)
-        return total
+        return sum(branch_integral(corner, which, node, end, v, lambda gm, gds, g: g)
+                   for which, node, end in (("top", r_dnn, sensen), ("bottom", r_dnp, sensep)))
 
     g_top = branch_conductance(corner, "top", r_dnn, vout)
     g_bottom = branch_conductance(corner, "bottom", r_dnp, vout)
@@ -172,7 +165,9 @@ def balance(point):
 def mirror_residual(corner, polarity, half, switch, frequency=FREQUENCY):
     """abs(1 - H) of the mirror that takes one side's diode half to OUT, at `frequency`.
 
-    H has the pole at the diode side's fold node and the pole at the mirror's gate.
+    H has the pole at the diode side's fold node and the pole at the mirror's gate, which
+    also carries the floating IB device: its drain on the top gate, its source on the
+    bottom one.
     """
     b = corner.fold_bias
     which = "top" if polarity == "n" else "bottom"
@@ -180,9 +175,12 @@ def mirror_residual(corner, polarity, half, switch, frequency=FREQUENCY):
     margin = corner.margins[which]
     cascode = tail.bias(corner.table, corner.devices[f"{which}_cascode"], corner.temp, b["ib"],
                         vds=max(mirror.vgs - margin, 0.05), vsb=margin)
-    poles = [eq.pole(cascode.gm + cascode.gmb,
-                     mirror.cdb + half.cdb + switch.cdb + cascode.csb + cascode.cgs),
-             eq.pole(mirror.gm, 3 * mirror.cgg + cascode.cdb)]
+    top, _ = mirror_point(corner, "top")
+    bottom, _ = mirror_point(corner, "bottom")
+    floating = tail.bias(corner.table, corner.devices["float"], corner.temp, b["ib"],
+                         vds=b["vdd"] - top.vgs - bottom.vgs, vsb=bottom.vgs)
+    gate_load = floating.cdb if which == "top" else floating.csb + floating.cgs
+    poles = list(ota.diode_side_poles(cascode, mirror, half, switch, gate_load))
     h = 1.0
     for pole in poles:
         h = h / (1 + 1j * frequency / pole)
@@ -248,9 +246,8 @@ def partial(corner, spec, current, vds, vsb, axis, span):
     return points, high[axis] - low[axis]
 
 
-def body_slope(corner, spec, current, vds, vsb, span=0.1):
-    """d ln gm / dVSB at a fixed current, from n = 1 + gmb/gm either side of `vsb`."""
-    (low, high), width = partial(corner, spec, current, vds, vsb, "vsb", span)
+def body_slope(low, high, width):
+    """d ln gm / dVSB at a fixed current, from n = 1 + gmb/gm at two VSB `width` apart."""
     return -(math.log(1 + high.gmb / high.gm) - math.log(1 + low.gmb / low.gm)) / width
 
 
@@ -313,13 +310,12 @@ def at_vcm(corner, vcm):
                 continue
             exponent = inversion_exponent(corner, spec, device.id, drain - node, node)
             vsb_move = moves["sign"] * moves["follow"] * moves["body"]
-            body = body_slope(corner, spec, device.id, drain - node, node) * vsb_move
-            if name == "half":
-                gm_part = half.gm * (exponent * share + body)
-            (low, high), width = partial(corner, spec, device.id, drain - node, node, "vds", 0.2)
-            gds_vds = (high.gds - low.gds) / width
             (low, high), width = partial(corner, spec, device.id, drain - node, node, "vsb", 0.1)
             gds_vsb = (high.gds - low.gds) / width
+            if name == "half":
+                gm_part = half.gm * (exponent * share + body_slope(low, high, width) * vsb_move)
+            (low, high), width = partial(corner, spec, device.id, drain - node, node, "vds", 0.2)
+            gds_vds = (high.gds - low.gds) / width
             conductance += (-moves["sign"] * moves["follow"] * gds_vds + vsb_move * gds_vsb
                             + device.gds * share)
         gm_slope += gm_part
@@ -332,13 +328,9 @@ def at_vcm(corner, vcm):
     for polarity, which in (("n", "top"), ("p", "bottom")):
         node_r = centre["r_dnn" if which == "top" else "r_dnp"]
         end = centre["sensen" if which == "top" else "sensep"]
-        grid = np.linspace(end, vout, BRANCH_POINTS)
-        values = []
-        for x in grid:
-            gm, gds = branch_cascode(corner, which, float(x))
-            g = branch_conductance(corner, which, node_r, float(x))
-            values.append(g * g * node_r * node_r * (1 + gm / gds))
-        fold_current += integrate.simpson(values, x=grid) * node_slopes[polarity]
+        sensitivity = branch_integral(corner, which, node_r, end, vout,
+                                      lambda gm, gds, g: g * g * node_r * node_r * (1 + gm / gds))
+        fold_current += sensitivity * node_slopes[polarity]
     fold_term = -fold_current / centre["gm"]
     offset_term = -vos * slope
 

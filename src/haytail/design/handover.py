@@ -23,19 +23,23 @@ def load_config(path=None):
     return config
 
 
-def split(table, pair, temp, current, gate, switch_gate, drain):
+def split(table, pair, temp, current, gate, switch_gate, drain, body_on_source=False):
     """One side of a pair cell: a pair half and a switch half on one source node.
 
     Voltages are taken from the pair's own rail. Returns the source node, the pair
     half's point and the part of `current` that the two halves can carry; below 1
     the tail is starved, because even a source on the rail leaves too little gate.
+    body_on_source puts the cell in its own well with the body on the source node.
     """
-    top = min(max(gate, switch_gate), table.axes["vsb"][-1])
+    top = max(gate, switch_gate)
+    if not body_on_source:
+        top = min(top, table.axes["vsb"][-1])
 
     def halves(node):
-        pair_half = tail.at_vgs(table, pair, temp, max(gate - node, 0.0), vds=drain - node, vsb=node)
+        vsb = 0.0 if body_on_source else node
+        pair_half = tail.at_vgs(table, pair, temp, max(gate - node, 0.0), vds=drain - node, vsb=vsb)
         switch_half = tail.at_vgs(table, pair, temp, max(switch_gate - node, 0.0),
-                                  vds=drain - node, vsb=node)
+                                  vds=drain - node, vsb=vsb)
         return pair_half, switch_half
 
     def excess(node):

@@ -69,6 +69,14 @@ def input_capacitance(half, p_half):
     return half.cgg - follow * half.cgs + p_half.cgg
 
 
+def diode_side_poles(cascode, mirror, half, switch, gate_load):
+    """Poles of a mirror's diode side: its fold node, under the cascode's source, and the
+    mirror's gate, which carries both mirror devices, the loop's copy and gate_load."""
+    return (eq.pole(cascode.gm + cascode.gmb,
+                    mirror.cdb + half.cdb + switch.cdb + cascode.csb + cascode.cgs),
+            eq.pole(mirror.gm, 3 * mirror.cgg + cascode.cdb + gate_load))
+
+
 def predict(table, temp, config, devices, pairs, fold_bias, vsw, tail_loop):
     """Gain, UGB and follower margin of the OTA at one corner, with their terms.
 
@@ -133,11 +141,12 @@ def predict(table, temp, config, devices, pairs, fold_bias, vsw, tail_loop):
 
     # Every pole but DNP lies on the signal's path. SENSEN carries both mirror devices and the
     # N loop's copy. DNP carries no signal while the P pair is off and is only listed.
+    dpn, sensen = diode_side_poles(mtdc, mto, half, switch, floating.cdb)
     poles = {
         "dnn": eq.pole(mtoc.gm + mtoc.gmb,
                        mto.cdb + half.cdb + half.cgd + switch.cdb + mtoc.csb + mtoc.cgs),
-        "dpn": eq.pole(mtdc.gm + mtdc.gmb, mto.cdb + half.cdb + switch.cdb + mtdc.csb + mtdc.cgs),
-        "sensen": eq.pole(mto.gm, 3 * mto.cgg + mtdc.cdb + floating.cdb),
+        "dpn": dpn,
+        "sensen": sensen,
         "dnp": eq.pole(mboc.gm + mboc.gmb,
                        mbo.cdb + p_switch.cdb + p_half.cdb + mboc.csb + mboc.cgs),
     }

@@ -123,23 +123,23 @@ Hand check at fs_m40, VCM 0.6 V, from the bench's own figures: Vos_sys 40.39 uV 
 
 | corner | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | +1.6 | -4.2 | -1.8 | -0.8 | -0.8 | -0.9 | -1.0 | -1.1 | -0.9 | -0.6 | -0.6 | -0.2 | +1.0 |
-| tt_m40 | +1.6 | +0.1 | -11.9 | -3.4 | -1.3 | -2.4 | -2.9 | -3.4 | -3.7 | -3.9 | -3.5 | -3.8 | -3.8 |
-| tt_85 | +3.6 | +5.0 | -8.5 | -2.1 | -0.8 | -0.5 | -0.2 | +0.2 | +0.4 | +0.6 | +1.1 | +2.4 | +5.4 |
-| ss_27 | +2.8 | -1.7 | -7.8 | -3.5 | -2.7 | -2.3 | -2.3 | -2.3 | -2.1 | -1.6 | -1.6 | -1.3 | -0.4 |
-| ss_m40 | +8.1 | +3.0 | -13.5 | -0.0 | -2.8 | -3.0 | -3.9 | -4.3 | -4.6 | -4.9 | -4.6 | -4.7 | -4.8 |
-| ss_85 | +3.7 | +10.1 | -14.6 | -6.5 | -3.3 | -2.3 | -1.7 | -1.2 | -0.7 | -0.5 | -0.0 | +1.0 | +3.6 |
-| ff_27 | +0.3 | +0.1 | +3.4 | +2.1 | +1.4 | +0.9 | +0.6 | +0.4 | +0.7 | +0.7 | +0.8 | +1.3 | +2.9 |
-| ff_m40 | -0.6 | -5.9 | -1.1 | +0.1 | +0.3 | -1.0 | -1.6 | -2.1 | -2.5 | -2.5 | -2.3 | -2.5 | -2.4 |
-| ff_85 | +0.8 | -9.7 | +2.3 | +2.0 | +1.8 | +1.6 | +1.6 | +1.9 | +1.8 | +2.0 | +2.6 | +4.2 | +5.5 |
-| sf_27 | -0.7 | -2.9 | -0.8 | -0.5 | -0.3 | -0.4 | -0.5 | -0.4 | +0.1 | +0.1 | +0.4 | +1.2 | +3.5 |
-| sf_m40 | +1.3 | -3.2 | +1.8 | -0.7 | -0.8 | -1.8 | -2.2 | -2.5 | -2.8 | -2.6 | -2.5 | -2.6 | -2.2 |
-| sf_85 | +7.6 | -18.2 | -2.8 | -0.9 | -0.3 | +0.0 | +0.3 | +0.8 | +1.0 | +1.4 | +2.3 | +4.6 | +4.5 |
-| fs_27 | +1.8 | +0.5 | -5.3 | -1.2 | -1.0 | -1.2 | -1.4 | -1.5 | -1.6 | -1.1 | -1.2 | -1.1 | -0.5 |
-| fs_m40 | -5.7 | -0.0 | -0.6 | -0.5 | -2.3 | -2.2 | -3.4 | -3.9 | -4.4 | -4.8 | -4.8 | -4.6 | -4.9 |
-| fs_85 | -4.4 | +2.6 | -1.2 | -5.4 | -1.7 | -0.9 | -0.6 | -0.4 | +0.1 | +0.1 | +0.4 | +1.1 | +2.9 |
+| tt_27 | +1.6 | -4.3 | -1.8 | -0.8 | -0.8 | -0.9 | -1.0 | -1.1 | -0.9 | -0.6 | -0.6 | -0.2 | +1.0 |
+| tt_m40 | +1.6 | +0.1 | -12.1 | -3.5 | -1.3 | -2.4 | -2.9 | -3.4 | -3.7 | -3.9 | -3.5 | -3.8 | -3.8 |
+| tt_85 | +3.5 | +4.9 | -8.6 | -2.1 | -0.9 | -0.5 | -0.3 | +0.2 | +0.4 | +0.6 | +1.1 | +2.4 | +5.4 |
+| ss_27 | +2.8 | -1.7 | -7.8 | -3.6 | -2.7 | -2.4 | -2.3 | -2.3 | -2.1 | -1.6 | -1.6 | -1.3 | -0.4 |
+| ss_m40 | +8.1 | +2.9 | -13.6 | -0.1 | -2.8 | -3.0 | -3.9 | -4.3 | -4.6 | -4.9 | -4.6 | -4.7 | -4.8 |
+| ss_85 | +3.6 | +9.9 | -14.7 | -6.5 | -3.4 | -2.3 | -1.8 | -1.2 | -0.7 | -0.5 | -0.0 | +1.0 | +3.5 |
+| ff_27 | +0.3 | -0.1 | +3.4 | +2.1 | +1.3 | +0.9 | +0.6 | +0.4 | +0.7 | +0.7 | +0.8 | +1.3 | +2.9 |
+| ff_m40 | -0.6 | -5.9 | -1.2 | +0.1 | +0.3 | -1.0 | -1.6 | -2.1 | -2.5 | -2.5 | -2.3 | -2.5 | -2.4 |
+| ff_85 | +0.8 | -9.8 | +2.2 | +2.0 | +1.8 | +1.6 | +1.6 | +1.8 | +1.8 | +2.0 | +2.6 | +4.2 | +5.5 |
+| sf_27 | -0.8 | -3.0 | -0.8 | -0.5 | -0.4 | -0.4 | -0.5 | -0.4 | +0.1 | +0.1 | +0.3 | +1.2 | +3.4 |
+| sf_m40 | +1.3 | -3.3 | +1.8 | -0.8 | -0.8 | -1.8 | -2.2 | -2.5 | -2.8 | -2.6 | -2.5 | -2.6 | -2.2 |
+| sf_85 | +7.4 | -18.3 | -2.8 | -1.0 | -0.3 | -0.0 | +0.3 | +0.8 | +0.9 | +1.3 | +2.3 | +4.6 | +4.5 |
+| fs_27 | +1.8 | +0.4 | -5.4 | -1.3 | -1.1 | -1.2 | -1.4 | -1.5 | -1.6 | -1.1 | -1.2 | -1.1 | -0.5 |
+| fs_m40 | -5.7 | -0.0 | -0.6 | -0.6 | -2.4 | -2.2 | -3.4 | -4.0 | -4.4 | -4.8 | -4.8 | -4.6 | -4.9 |
+| fs_85 | -4.4 | +2.5 | -1.3 | -5.4 | -1.7 | -0.9 | -0.7 | -0.4 | +0.0 | +0.1 | +0.4 | +1.1 | +2.9 |
 
-At tt_27 every point lies within 6 dB. At the other corners 11 points lie further apart, all where the bench reads at least 109.8 dB: tt_m40 0.70 V (127.9 against 139.8 dB), tt_85 0.70 V (116.9 against 125.5 dB), ss_27 0.70 V (115.0 against 122.7 dB), ss_m40 0.60 V (117.9 against 109.8 dB), ss_m40 0.70 V (117.1 against 130.6 dB), ss_85 0.65 V (124.1 against 114.0 dB), ss_85 0.70 V (116.4 against 131.0 dB), ss_85 0.75 V (110.3 against 116.7 dB), ff_85 0.65 V (116.2 against 125.9 dB), sf_85 0.60 V (122.2 against 114.6 dB), sf_85 0.65 V (117.3 against 135.6 dB). Only the typical corner is gated.
+At tt_27 every point lies within 6 dB. At the other corners 11 points lie further apart, all where the bench reads at least 109.8 dB: tt_m40 0.70 V (127.7 against 139.8 dB), tt_85 0.70 V (116.8 against 125.5 dB), ss_27 0.70 V (114.9 against 122.7 dB), ss_m40 0.60 V (117.8 against 109.8 dB), ss_m40 0.70 V (117.0 against 130.6 dB), ss_85 0.65 V (123.8 against 114.0 dB), ss_85 0.70 V (116.3 against 131.0 dB), ss_85 0.75 V (110.2 against 116.7 dB), ff_85 0.65 V (116.1 against 125.9 dB), sf_85 0.60 V (122.0 against 114.6 dB), sf_85 0.65 V (117.2 against 135.6 dB). Only the typical corner is gated.
 
 ## The low end at the cold corners
 
@@ -378,14 +378,14 @@ The junction at the follower's operating point, from the study's netlists at tt_
 
 | VCM (V) | design | predicted (dB) | bench (dB) | d ln(Gm)/dVCM | offset term | fold term | tail term | N tail pole |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.6 | drawn | 105.0 | 103.4 | -0.0659 | +3.28 | +2.00 | 0.33 | 4.46 |
-| 0.6 | study | 99.6 | 98.4 | -0.1476 | +7.50 | +2.55 | 0.44 | 3.21 |
-| 0.9 | drawn | 102.7 | 103.7 | +0.0771 | +6.53 | +0.52 | 0.32 | 5.86 |
-| 0.9 | study | 118.0 | 119.1 | +0.0018 | +0.16 | +0.66 | 0.44 | 3.76 |
-| 1.2 | drawn | 101.2 | 100.2 | +0.0476 | +10.29 | -1.88 | 0.32 | 6.16 |
-| 1.2 | study | 110.5 | 107.7 | +0.0018 | +0.41 | -2.96 | 0.45 | 3.65 |
+| 0.6 | drawn | 105.0 | 103.4 | -0.0659 | +3.28 | +2.00 | 0.35 | 4.46 |
+| 0.6 | study | 99.6 | 98.4 | -0.1476 | +7.50 | +2.55 | 0.46 | 3.21 |
+| 0.9 | drawn | 102.6 | 103.7 | +0.0771 | +6.53 | +0.52 | 0.34 | 5.86 |
+| 0.9 | study | 117.9 | 119.1 | +0.0018 | +0.16 | +0.66 | 0.46 | 3.76 |
+| 1.2 | drawn | 101.2 | 100.2 | +0.0476 | +10.29 | -1.88 | 0.33 | 6.16 |
+| 1.2 | study | 110.4 | 107.7 | +0.0018 | +0.41 | -2.96 | 0.47 | 3.65 |
 
 At 0.9 V the well takes the slope of Gm from +0.0771 to +0.0018 per V, so the offset term falls away and the fold term, the summing stage's own offset current moving with VCM, is left to set the CMRR. The well does not touch that term. At 0.6 V the N half needs less gate without its body effect, so at a fixed switch gate the switch halves take more of the N tail, and the split steepens the slope of Gm instead. The N tail pole falls from 5.86 to 3.76 MHz, because the tail node loses the halves' gmb and gains the junction, and that is the N loop's lost margin.
 
-Over the 15 corners the prediction of the study lies within 6 dB of the bench except at tt_m40 0.9 V (123.4 against 117.2 dB), tt_85 1.2 V (122.5 against 110.0 dB), ss_m40 0.6 V (111.9 against 104.3 dB), ss_85 1.2 V (118.9 against 110.6 dB), ff_m40 0.9 V (124.7 against 116.2 dB), sf_85 0.9 V (108.2 against 114.2 dB), sf_85 1.2 V (115.9 against 108.0 dB), fs_m40 0.6 V (93.1 against 100.0 dB), fs_m40 0.9 V (129.0 against 120.8 dB), fs_85 1.2 V (121.6 against 112.2 dB). Above 0.8 V what is left of the slope of Gm in the study is a few thousandths per volt (-0.0075 to -0.0024 on the bench, +0.0018 predicted at tt_27, 0.9 V), and the prediction does not hold it to better than its own size. Under mismatch the prediction gives a least of 40 samples of 64.8 dB as drawn and 96.4 dB in the study, against 68.1 and 80.7 dB from the runs. The study's samples carry a common-mode gain of 0.0132 per V of their own offset (median over 40), against 0.0737 as drawn, which the prediction's slope of Gm does not hold. The study's mismatch prediction is a listed miss.
+Over the 15 corners the prediction of the study lies within 6 dB of the bench except at tt_m40 0.9 V (123.2 against 117.2 dB), tt_85 1.2 V (122.3 against 110.0 dB), ss_m40 0.6 V (111.8 against 104.3 dB), ss_85 1.2 V (118.8 against 110.6 dB), ff_m40 0.9 V (124.5 against 116.2 dB), sf_85 0.9 V (108.1 against 114.2 dB), sf_85 1.2 V (115.8 against 108.0 dB), fs_m40 0.6 V (93.1 against 100.0 dB), fs_m40 0.9 V (128.7 against 120.8 dB), fs_85 1.2 V (121.4 against 112.2 dB). Above 0.8 V what is left of the slope of Gm in the study is a few thousandths per volt (-0.0075 to -0.0024 on the bench, +0.0018 predicted at tt_27, 0.9 V), and the prediction does not hold it to better than its own size. Under mismatch the prediction gives a least of 40 samples of 64.8 dB as drawn and 96.3 dB in the study, against 68.1 and 80.7 dB from the runs. The study's samples carry a common-mode gain of 0.0132 per V of their own offset (median over 40), against 0.0737 as drawn, which the prediction's slope of Gm does not hold. The study's mismatch prediction is a listed miss.
 
