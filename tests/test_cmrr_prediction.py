@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from haytail import gmid
-from haytail.design import cmrr, handover, ota, tail
+from haytail.design import cmrr, device, handover, ota, tail
 from haytail.design import equations as eq
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,8 +43,8 @@ def hand_terms(design, pairs, table, corner):
     block = design["haytail_ota"]["predictions"]["tt_27"]
     bias = design["ht_fold"]["bias"]
     current = bias["i_half"] + bias["ib"]
-    top = tail.bias(table, design["ht_fold"]["devices"]["top"], 27, current, vds=0.15)
-    bottom = tail.bias(table, design["ht_fold"]["devices"]["bottom"], 27, current, vds=0.15)
+    top = device.bias(table, design["ht_fold"]["devices"]["top"], 27, current, vds=0.15)
+    bottom = device.bias(table, design["ht_fold"]["devices"]["bottom"], 27, current, vds=0.15)
     sensen, sensep = bias["vdd"] - top.vgs, bottom.vgs
     g_top, g_bottom = 1 / block["r_top"], 1 / block["r_bottom"]
     v_bal = (sensen * g_top + sensep * g_bottom) / (g_top + g_bottom)
@@ -52,9 +52,9 @@ def hand_terms(design, pairs, table, corner):
 
     node = block["v_tail_n"]
     drain = bias["vdd"] - 0.15
-    half = tail.bias(table, pairs["n"], 27, bias["i_half"], vds=drain - node, vsb=node)
+    half = device.bias(table, pairs["n"], 27, bias["i_half"], vds=drain - node, vsb=node)
     n = [1 + point.gmb / point.gm for point in
-         (tail.bias(table, pairs["n"], 27, bias["i_half"], vds=drain - node, vsb=node + step)
+         (device.bias(table, pairs["n"], 27, bias["i_half"], vds=drain - node, vsb=node + step)
           for step in (-0.1, 0.1))]
     slope = -(math.log(n[1]) - math.log(n[0])) / 0.2 * half.gm / (half.gm + half.gmb)
     return vos, slope, -20 * math.log10(abs(vos * slope))

@@ -11,7 +11,7 @@ import pytest
 
 from haytail import gmid
 from haytail.design import equations as eq
-from haytail.design import fold, tail
+from haytail.design import device, fold, tail
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -251,8 +251,8 @@ def test_predict_typical(typical_table, record, polarity, amp_fingers):
     share = 1.0
     if polarity == "p":
         mirror, _, _ = tail.pair_drain(typical_table, 27, loop)
-        floating = tail.bias(typical_table, loop["devices"]["float"], 27, loop["bias"]["ib"],
-                             vds=0.3, vsb=mirror.vgs)
+        floating = device.bias(typical_table, loop["devices"]["float"], 27, loop["bias"]["ib"],
+                               vds=0.3, vsb=mirror.vgs)
         share = mirror.gm / (mirror.gm + floating.gm + floating.gmb)
         print(f"P loop's sensed share {share:.3f}; 0.8 / (0.8 + 0.4 (1 + gmb/gm)) by hand is "
               f"{0.8 / (0.8 + 0.4 * (1 + floating.gmb / floating.gm)):.3f} at equal gm/ID")

@@ -13,7 +13,8 @@ import pytest
 from scipy.integrate import quad
 
 from haytail import spice
-from haytail.design import noise, ota, tail
+from haytail.design import noise, ota
+from haytail.design.device import bias
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -181,7 +182,7 @@ RESULT = re.compile(r"^(gm|s_100|s_10meg)\s*=\s*(\S+)", re.MULTILINE)
 def test_device_against_second_run(typical_table, tmp_path, device, length, fingers, current):
     spec = {"device": device, "l": length, "fingers": fingers}
     vds = 0.8
-    point = tail.bias(typical_table, spec, 27, current, vds=vds)
+    point = bias(typical_table, spec, 27, current, vds=vds)
     exponent = EXPONENTS[device]
 
     # the same bias on one finger in ngspice: a pfet's source sits on VDD

@@ -9,7 +9,7 @@ import pytest
 
 from haytail import gmid
 from haytail.design import equations as eq
-from haytail.design import bias, fold, handover, ota, tail
+from haytail.design import bias, device, fold, handover, ota, tail
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -144,14 +144,14 @@ def test_knee_gds(knee, vds):
     # three swept points of an exact a + b exp(-VDS / tau) give it back between them
     found = ota.knee_gds(knee, DEVICE, 27, 1e-9, vds)
     exact = A + B * math.exp(-vds / TAU)
-    blend = tail.bias(knee, DEVICE, 27, 1e-9, vds=vds).gds
+    blend = device.bias(knee, DEVICE, 27, 1e-9, vds=vds).gds
     print(f"VDS {vds:g} V: fitted {found:.6e}, exact {exact:.6e}, linear blend {blend:.6e} S")
     assert found == pytest.approx(exact, rel=1e-6)
 
 
 def test_knee_gds_beats_the_blend(knee):
     # halfway from 0.1 to 0.2 V the blend is (A + B e^-2.22 + A + B e^-4.44) / 2, 60 % high
-    blend = tail.bias(knee, DEVICE, 27, 1e-9, vds=0.15).gds
+    blend = device.bias(knee, DEVICE, 27, 1e-9, vds=0.15).gds
     exact = A + B * math.exp(-0.15 / TAU)
     print(f"linear blend {blend:.4e} S against {exact:.4e} S")
     assert blend / exact > 1.4

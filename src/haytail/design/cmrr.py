@@ -9,7 +9,7 @@ from scipy import integrate
 from scipy.optimize import brentq
 
 from haytail.design import equations as eq
-from haytail.design import handover, mismatch, ota, tail
+from haytail.design import device, handover, mismatch, ota, tail
 
 FREQUENCY = 1e4
 STEP = 0.01
@@ -57,8 +57,8 @@ def side(corner, polarity, vcm):
     own_well = polarity == "n" and corner.body_at_source
     node, pair_half, _ = handover.split(table, pair, temp, b["i_half"], gate, switch_gate, drain,
                                         body_on_source=own_well)
-    switch_half = tail.at_vgs(table, pair, temp, max(switch_gate - node, 0.0), vds=drain - node,
-                              vsb=0.0 if own_well else node)
+    switch_half = device.at_vgs(table, pair, temp, max(switch_gate - node, 0.0), vds=drain - node,
+                                vsb=0.0 if own_well else node)
     return node, pair_half, switch_half
 
 
@@ -76,8 +76,8 @@ def branch_cascode(corner, which, vout):
         if key not in corner.cache:
             v = index * CASCODE_STEP
             vds = b["vdd"] - margin - v if which == "top" else v - margin
-            point = tail.bias(corner.table, corner.devices[f"{which}_cascode"], corner.temp,
-                              b["ib"], vds=max(vds, 0.05), vsb=margin)
+            point = device.bias(corner.table, corner.devices[f"{which}_cascode"], corner.temp,
+                                b["ib"], vds=max(vds, 0.05), vsb=margin)
             corner.cache[key] = (point.gm + point.gmb, point.gds)
         return corner.cache[key]
 
@@ -114,7 +114,7 @@ def mirror_point(corner, which):
         spec = corner.devices[which]
         current = b["i_half"] + b["ib"]
         margin = corner.margins[which]
-        point = tail.bias(corner.table, spec, corner.temp, current, vds=margin)
+        point = device.bias(corner.table, spec, corner.temp, current, vds=margin)
         gds = ota.knee_gds(corner.table, spec, corner.temp, current, margin)
         corner.cache[key] = (point, gds)
     return corner.cache[key]
@@ -173,12 +173,12 @@ def mirror_residual(corner, polarity, half, switch, frequency=FREQUENCY):
     which = "top" if polarity == "n" else "bottom"
     mirror, _ = mirror_point(corner, which)
     margin = corner.margins[which]
-    cascode = tail.bias(corner.table, corner.devices[f"{which}_cascode"], corner.temp, b["ib"],
-                        vds=max(mirror.vgs - margin, 0.05), vsb=margin)
+    cascode = device.bias(corner.table, corner.devices[f"{which}_cascode"], corner.temp, b["ib"],
+                          vds=max(mirror.vgs - margin, 0.05), vsb=margin)
     top, _ = mirror_point(corner, "top")
     bottom, _ = mirror_point(corner, "bottom")
-    floating = tail.bias(corner.table, corner.devices["float"], corner.temp, b["ib"],
-                         vds=b["vdd"] - top.vgs - bottom.vgs, vsb=bottom.vgs)
+    floating = device.bias(corner.table, corner.devices["float"], corner.temp, b["ib"],
+                           vds=b["vdd"] - top.vgs - bottom.vgs, vsb=bottom.vgs)
     gate_load = floating.cdb if which == "top" else floating.csb + floating.cgs
     poles = list(ota.diode_side_poles(cascode, mirror, half, switch, gate_load))
     h = 1.0
@@ -241,7 +241,7 @@ def partial(corner, spec, current, vds, vsb, axis, span):
     if high[axis] - low[axis] < span:
         raise tail.SizingError(f"{axis.upper()} {values[axis]:g} V leaves no span of {span:g} V "
                                "inside the tables")
-    points = [tail.bias(corner.table, spec, corner.temp, current, vds=x["vds"], vsb=x["vsb"])
+    points = [device.bias(corner.table, spec, corner.temp, current, vds=x["vds"], vsb=x["vsb"])
               for x in (low, high)]
     return points, high[axis] - low[axis]
 
@@ -253,7 +253,7 @@ def body_slope(low, high, width):
 
 def inversion_exponent(corner, spec, current, vds, vsb, ratio=1.25):
     """d ln gm / d ln I at a fixed VDS and VSB: 1 in weak inversion, 1/2 in strong."""
-    low, high = (tail.bias(corner.table, spec, corner.temp, current * factor, vds=vds, vsb=vsb)
+    low, high = (device.bias(corner.table, spec, corner.temp, current * factor, vds=vds, vsb=vsb)
                  for factor in (1 / ratio, ratio))
     return math.log(high.gm / low.gm) / (2 * math.log(ratio))
 

@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from haytail.design import tail
+from haytail.design import device, tail
 
 ROOT = Path(__file__).resolve().parents[3]
 TYPICAL = ("tt", 27)
@@ -23,8 +23,8 @@ def mirror_point(table, temp, config, spec, side):
     """
     b = config["bias"]
     gate = b["vdd"] - b["vcasp"] if side == "top" else b["vcasn"]
-    point, _, drain = tail.sensed_mirror(table, temp, spec, config["devices"][f"{side}_cascode"],
-                                         b["i_half"] + b["ib"], b["ib"], gate)
+    point, _, drain = device.sensed_mirror(table, temp, spec, config["devices"][f"{side}_cascode"],
+                                           b["i_half"] + b["ib"], b["ib"], gate)
     return point, {"drain": drain, "cascode_vds": point.vgs - drain}
 
 
@@ -88,7 +88,7 @@ def size(config, tables, sigma):
     sinks = {}
     for side in ("nsink", "psink"):
         found = matched(config, config["search"][side], sigma,
-                        lambda spec: tail.bias(tables[process], spec, temp, b["ib"], vds=0.3))
+                        lambda spec: device.bias(tables[process], spec, temp, b["ib"], vds=0.3))
         sinks[side] = min(found, key=lambda item: (item[0]["l"] * item[0]["fingers"], item[1]))
 
     # gate voltage and gate pole of each kept mirror device at every corner

@@ -5,7 +5,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from haytail.design import equations as eq
-from haytail.design import tail
+from haytail.design import device, tail
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -37,9 +37,10 @@ def split(table, pair, temp, current, gate, switch_gate, drain, body_on_source=F
 
     def halves(node):
         vsb = 0.0 if body_on_source else node
-        pair_half = tail.at_vgs(table, pair, temp, max(gate - node, 0.0), vds=drain - node, vsb=vsb)
-        switch_half = tail.at_vgs(table, pair, temp, max(switch_gate - node, 0.0),
-                                  vds=drain - node, vsb=vsb)
+        pair_half = device.at_vgs(table, pair, temp, max(gate - node, 0.0), vds=drain - node,
+                                  vsb=vsb)
+        switch_half = device.at_vgs(table, pair, temp, max(switch_gate - node, 0.0),
+                                    vds=drain - node, vsb=vsb)
         return pair_half, switch_half
 
     def excess(node):
@@ -60,7 +61,7 @@ def split(table, pair, temp, current, gate, switch_gate, drain, body_on_source=F
 def exit_point(table, pair, temp, current, drain):
     """Gate voltage from the rail at which a pair half carries `current` with its source on
     the rail: the input common mode at which Ms, its gate at the top, runs out of room."""
-    return tail.bias(table, pair, temp, current, vds=drain, vsb=0.0).vgs
+    return device.bias(table, pair, temp, current, vds=drain, vsb=0.0).vgs
 
 
 def replica_gate(table, pair, temp, current, fingers):
@@ -69,7 +70,7 @@ def replica_gate(table, pair, temp, current, fingers):
     spec = dict(pair, fingers=fingers)
     gate = 0.5
     for _ in range(8):
-        gate = tail.bias(table, spec, temp, current, vds=gate).vgs
+        gate = device.bias(table, spec, temp, current, vds=gate).vgs
     return gate
 
 

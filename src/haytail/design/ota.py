@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from haytail.design import bias, noise, tail
+from haytail.design import bias, device, noise, tail
 from haytail.design import equations as eq
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -42,7 +42,7 @@ def knee_gds(table, spec, temp, current, vds):
     if lower < 0 or lower + 2 >= axis.size:
         raise tail.SizingError(f"VDS {vds:g} V needs a swept VDS at or below it and two above")
     points = axis[lower:lower + 3] - axis[lower]
-    g = [tail.bias(table, spec, temp, current, vds=float(axis[lower + index])).gds
+    g = [device.bias(table, spec, temp, current, vds=float(axis[lower + index])).gds
          for index in range(3)]
 
     # the decay length from the ratio of the two steps; a straight line puts it at infinity
@@ -141,25 +141,25 @@ def predict(table, temp, config, devices, pairs, fold_bias, vsw, tail_loop, idd)
 
     # find the N side, whose pair halves carry the tail above their switch halves
     v_tail, half = tail.tail_node(table, pairs["n"], temp, i_half, vcm, vdd - top)
-    switch = tail.at_vgs(table, pairs["n"], temp, max(0.0, vsw - v_tail), vds=vdd - top - v_tail,
-                         vsb=v_tail)
+    switch = device.at_vgs(table, pairs["n"], temp, max(0.0, vsw - v_tail), vds=vdd - top - v_tail,
+                           vsb=v_tail)
 
     # find the P side from VDD, whose switch halves carry the tail with the pair halves off
     p_tail, p_switch = tail.tail_node(table, pairs["p"], temp, i_half, vdd - vsw, vdd - bottom)
-    p_half = tail.at_vgs(table, pairs["p"], temp, max(0.0, vdd - vcm - p_tail),
-                         vds=vdd - bottom - p_tail, vsb=p_tail)
+    p_half = device.at_vgs(table, pairs["p"], temp, max(0.0, vdd - vcm - p_tail),
+                           vds=vdd - bottom - p_tail, vsb=p_tail)
 
     # look into the top output cascode, over the mirror device and the DN half
-    mto = tail.bias(table, devices["top"], temp, mirror_current, vds=top)
+    mto = device.bias(table, devices["top"], temp, mirror_current, vds=top)
     mto_gds = knee_gds(table, devices["top"], temp, mirror_current, top)
-    mtoc = tail.bias(table, devices["top_cascode"], temp, ib, vds=vdd - top - vcm, vsb=top)
+    mtoc = device.bias(table, devices["top_cascode"], temp, ib, vds=vdd - top - vcm, vsb=top)
     r_dnn = eq.parallel(1 / mto_gds, 1 / half.gds, 1 / switch.gds)
     r_top = eq.cascode_resistance(mtoc.gm, mtoc.gmb, 1 / mtoc.gds, r_dnn)
 
     # look into the bottom output cascode, over the mirror device and the P side's DN halves
-    mbo = tail.bias(table, devices["bottom"], temp, mirror_current, vds=bottom)
+    mbo = device.bias(table, devices["bottom"], temp, mirror_current, vds=bottom)
     mbo_gds = knee_gds(table, devices["bottom"], temp, mirror_current, bottom)
-    mboc = tail.bias(table, devices["bottom_cascode"], temp, ib, vds=vcm - bottom, vsb=bottom)
+    mboc = device.bias(table, devices["bottom_cascode"], temp, ib, vds=vcm - bottom, vsb=bottom)
     r_dnp = eq.parallel(1 / mbo_gds, 1 / p_switch.gds, 1 / p_half.gds)
     r_bottom = eq.cascode_resistance(mboc.gm, mboc.gmb, 1 / mboc.gds, r_dnp)
 
@@ -174,11 +174,11 @@ def predict(table, temp, config, devices, pairs, fold_bias, vsw, tail_loop, idd)
     ugb = eq.unity_gain_frequency(gm, load, c_input + c_drain)
 
     # bias the top mirror's diode side and the floating IB on its gate
-    mtdc = tail.bias(table, devices["top_cascode"], temp, ib, vds=max(mto.vgs - top, 0.05),
-                     vsb=top)
-    mbd = tail.bias(table, devices["bottom"], temp, mirror_current, vds=bottom)
-    floating = tail.bias(table, devices["float"], temp, ib, vds=vdd - mto.vgs - mbd.vgs,
-                         vsb=mbd.vgs)
+    mtdc = device.bias(table, devices["top_cascode"], temp, ib, vds=max(mto.vgs - top, 0.05),
+                       vsb=top)
+    mbd = device.bias(table, devices["bottom"], temp, mirror_current, vds=bottom)
+    floating = device.bias(table, devices["float"], temp, ib, vds=vdd - mto.vgs - mbd.vgs,
+                           vsb=mbd.vgs)
 
     # Every pole but DNP lies on the signal's path. SENSEN carries both mirror devices and the
     # N loop's copy. DNP carries no signal while the P pair is off and is only listed.

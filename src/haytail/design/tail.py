@@ -1,10 +1,10 @@
 """Sizing of the N and P tail loops from the gm/ID tables."""
 
-import functools
 import tomllib
 from pathlib import Path
 
 from haytail import gmid
+from haytail.design import device
 from haytail.design import equations as eq
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -42,26 +42,6 @@ def mim_capacitance(w, l):
     return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
 
 
-def bias(table, spec, temp, current, vds, vsb=0.0, fingers=None):
-    """Look up one device of `fingers` fingers carrying `current` at VDS and VSB."""
-    fingers = fingers or spec["fingers"]
-    width = table.width * fingers
-    return _lookup(table, spec["device"], temp, spec["l"], vds, vsb, "id_w",
-                   current / width).scaled(fingers)
-
-
-def at_vgs(table, spec, temp, vgs, vds, vsb=0.0, fingers=None):
-    """Look up one device at a gate voltage, for a device that is off."""
-    fingers = fingers or spec["fingers"]
-    return _lookup(table, spec["device"], temp, spec["l"], vds, vsb, "vgs", vgs).scaled(fingers)
-
-
-# Keep every finger looked up, because the sizing searches ask for the same bias many times.
-@functools.lru_cache(maxsize=None)
-def _lookup(table, device, temp, length, vds, vsb, kind, value):
-    return table.lookup(device, temp, length, vds=vds, vsb=vsb, **{kind: value})
-
-
 def rail_sign(device):
     """+1 for a device whose current rises with its gate voltage (nfet), -1 for a pfet."""
     if device.startswith("nfet"):
@@ -82,19 +62,6 @@ def loop_sign(devices):
     return rail_sign(devices["ms"]["device"]) * pull
 
 
-def sensed_mirror(table, temp, mirror, cascode, current, ib, gate):
-    """A mirror's diode-side device at `current` and its cascode at IB.
-
-    gate is the cascode's gate voltage and every voltage is taken from the mirror's
-    own rail. Returns both points and the drain voltage that the cascode gives.
-    """
-    cascode_point = bias(table, cascode, temp, ib, vds=0.4)
-    drain = gate - cascode_point.vgs
-    point = bias(table, mirror, temp, current, vds=max(drain, 0.05))
-    cascode_point = bias(table, cascode, temp, ib, vds=max(point.vgs - drain, 0.05), vsb=drain)
-    return point, cascode_point, drain
-
-
 def rail_distance(loop):
     """Voltage from Ms's own rail: VSS for the N loop, VDD for the P loop."""
     vdd = loop["bias"]["vdd"]
@@ -107,8 +74,8 @@ def pair_drain(table, temp, loop):
     d = loop["devices"]
     i_half = eq.tail_current(b["iref"]) / 2
     fold_gate = b["vdd"] - rail_distance(loop)(b["vcas_fold"])
-    mirror, cascode, drain = sensed_mirror(table, temp, d["mirror"], d["cascode"], i_half + b["ib"],
-                                           b["ib"], fold_gate)
+    mirror, cascode, drain = device.sensed_mirror(table, temp, d["mirror"], d["cascode"],
+                                                  i_half + b["ib"], b["ib"], fold_gate)
     return mirror, cascode, b["vdd"] - drain
 
 
@@ -116,7 +83,7 @@ def tail_node(table, pair, temp, current, gate, drain, start=0.3):
     """Source node of a conducting pair half, from its own rail, with the body effect."""
     node = start
     for _ in range(40):
-        half = bias(table, pair, temp, current, vds=drain - node, vsb=node)
+        half = device.bias(table, pair, temp, current, vds=drain - node, vsb=node)
         node = 0.5 * node + 0.5 * (gate - half.vgs)
     return node, half
 
@@ -152,26 +119,27 @@ def predict(table, temp, loop, pair, amp_fingers, mim_units, point="bias", vsw=N
     # tail node: the pair halves or the switch halves, whichever gate sits further from the rail
     gate, other = max(vcm, vsw), min(vcm, vsw)
     v_tail, half = tail_node(table, pair, temp, i_half, gate, v_dp)
-    switch = at_vgs(table, pair, temp, max(0.0, other - v_tail), vds=v_dp - v_tail, vsb=v_tail)
+    switch = device.at_vgs(table, pair, temp, max(0.0, other - v_tail), vds=v_dp - v_tail,
+                           vsb=v_tail)
 
     # tail device and the current amplifier
-    ms = bias(table, d["ms"], temp, i_tail, vds=v_tail)
+    ms = device.bias(table, d["ms"], temp, i_tail, vds=v_tail)
     v_gate = ms.vgs
-    amp_in = bias(table, d["amp"], temp, iref, vds=0.5, fingers=amp_fingers)
-    amp_in = bias(table, d["amp"], temp, iref, vds=amp_in.vgs, fingers=amp_fingers)
-    partner = bias(table, d["amp"], temp, i_k, vds=v_gate, fingers=1)
-    pullup = bias(table, d["pullup"], temp, i_k, vds=vdd - v_gate, fingers=1)
+    amp_in = device.bias(table, d["amp"], temp, iref, vds=0.5, fingers=amp_fingers)
+    amp_in = device.bias(table, d["amp"], temp, iref, vds=amp_in.vgs, fingers=amp_fingers)
+    partner = device.bias(table, d["amp"], temp, i_k, vds=v_gate, fingers=1)
+    pullup = device.bias(table, d["pullup"], temp, i_k, vds=vdd - v_gate, fingers=1)
 
     # copy path into the amplifier's input
-    copy_cascode = bias(table, d["copy_cascode"], temp, i_half + ib, vds=0.4)
+    copy_cascode = device.bias(table, d["copy_cascode"], temp, i_half + ib, vds=0.4)
     copy_drain = fold_gate - copy_cascode.vgs
-    copy = bias(table, d["mirror"], temp, i_half + ib, vds=copy_drain)
-    copy_cascode = bias(table, d["copy_cascode"], temp, i_half + ib,
-                        vds=max(0.05, vdd - copy_drain - amp_in.vgs), vsb=copy_drain)
-    sink_cascode = bias(table, d["sink_cascode"], temp, ib, vds=0.4)
+    copy = device.bias(table, d["mirror"], temp, i_half + ib, vds=copy_drain)
+    copy_cascode = device.bias(table, d["copy_cascode"], temp, i_half + ib,
+                               vds=max(0.05, vdd - copy_drain - amp_in.vgs), vsb=copy_drain)
+    sink_cascode = device.bias(table, d["sink_cascode"], temp, ib, vds=0.4)
     sink_node = sink_gate - sink_cascode.vgs
-    sink_cascode = bias(table, d["sink_cascode"], temp, ib,
-                        vds=max(0.05, amp_in.vgs - sink_node), vsb=sink_node)
+    sink_cascode = device.bias(table, d["sink_cascode"], temp, ib,
+                               vds=max(0.05, amp_in.vgs - sink_node), vsb=sink_node)
 
     # gate node: the loop's dominant pole
     r_gate = 1 / (partner.gds + pullup.gds)
@@ -231,7 +199,7 @@ def sensed_share(table, temp, devices, mirror, ib):
     """
     if "float" not in devices:
         return 1.0
-    floating = bias(table, devices["float"], temp, ib, vds=0.3, vsb=mirror.vgs)
+    floating = device.bias(table, devices["float"], temp, ib, vds=0.3, vsb=mirror.vgs)
     return mirror.gm / (mirror.gm + floating.gm + floating.gmb)
 
 

@@ -69,24 +69,45 @@ class Point:
 
 
 class Curves:
-    """Every quantity of one device against VGS, at one temperature, length, VDS and VSB."""
+    """Every quantity of one device against VGS, at one temperature, length, VDS and VSB.
+
+    One interpolant holds every quantity as a column, because building an interpolant costs
+    far more than evaluating one, and a sizing run builds tens of thousands; each column is
+    the same monotone cubic as an interpolant of its own.
+    """
 
     def __init__(self, vgs, values):
         self.vgs = vgs
         self.values = values
-        self.splines = {name: PchipInterpolator(vgs, np.log(data) if name in LOGARITHMIC else data)
-                        for name, data in values.items()}
+        self.columns = {name: index for index, name in enumerate(values)}
+        self.spline = PchipInterpolator(
+            vgs, np.column_stack([np.log(data) if name in LOGARITHMIC else data
+                                  for name, data in values.items()]), axis=0)
+
+    def curve(self, name, vgs):
+        """The interpolant of one quantity at vgs, in log for the logarithmic ones."""
+        return self.spline(vgs)[..., self.columns[name]]
 
     def value(self, name, vgs):
         # return stored values on a swept VGS, where exp(log(x)) could differ from x in the last bit
         knot = np.flatnonzero(self.vgs == vgs)
         if knot.size:
             return float(self.values[name][knot[0]])
-        result = float(self.splines[name](vgs))
+        result = float(self.curve(name, vgs))
         return math.exp(result) if name in LOGARITHMIC else result
 
+    def point(self, vgs):
+        """Every quantity at vgs, as value() gives each."""
+        knot = np.flatnonzero(self.vgs == vgs)
+        if knot.size:
+            return {name: float(data[knot[0]]) for name, data in self.values.items()}
+        row = self.spline(vgs)
+        return {name: math.exp(float(row[index])) if name in LOGARITHMIC else float(row[index])
+                for name, index in self.columns.items()}
+
     def gm_id(self, vgs):
-        return np.exp(self.splines["gm"](vgs) - self.splines["id"](vgs))
+        row = self.spline(vgs)
+        return np.exp(row[..., self.columns["gm"]] - row[..., self.columns["id"]])
 
 
 class Table:
@@ -99,6 +120,9 @@ class Table:
         self.axes = {key: np.asarray(arrays[key], float) for key in AXES}
         self.arrays = {f"{device}/{name}": np.asarray(arrays[f"{device}/{name}"], float)
                        for device in DEVICES for name in QUANTITIES}
+        # every quantity of a device as the last axis, so that one blend reduces them all
+        self.stacked = {device: np.stack([self.arrays[f"{device}/{name}"] for name in QUANTITIES],
+                                         axis=-1) for device in DEVICES}
 
     def lookup(self, device, temp, length, vds, vsb=0.0, *, vgs=None, gm_id=None, id_w=None):
         """One finger at a bias set by exactly one of vgs (V), gm_id (S/A) or id_w (A/um)."""
@@ -111,13 +135,11 @@ class Table:
 
         # reduce the table to curves against VGS
         column = self._length_column(length)
-        values = {}
-        for name in QUANTITIES:
-            data = self.arrays[f"{device}/{name}"][:, column]
-            for key, value in (("temps", temp), ("vsb", vsb), ("vds", vds)):
-                data = self._blend(data, key, value)
-            values[name] = data
-        curves = Curves(self.axes["vgs"], values)
+        data = self.stacked[device][:, column]
+        for key, value in (("temps", temp), ("vsb", vsb), ("vds", vds)):
+            data = self._blend(data, key, value)
+        curves = Curves(self.axes["vgs"], {name: data[:, index]
+                                           for index, name in enumerate(QUANTITIES)})
 
         # find the gate voltage
         if gm_id is not None:
@@ -128,7 +150,7 @@ class Table:
             vgs = self._clip("vgs", vgs)
 
         # assemble the point
-        found = {name: curves.value(name, vgs) for name in QUANTITIES}
+        found = curves.point(vgs)
         return Point(vgs=float(vgs), gm_id=found["gm"] / found["id"],
                      id_w=found["id"] / self.width, width=self.width, **found)
 
@@ -199,7 +221,7 @@ class Table:
             raise ValueError(f"ID/W {target:g} A/um is outside the swept current range "
                              f"{low:.4g} to {high:.4g} A/um")
         level = math.log(target * self.width)
-        return brentq(lambda gate: curves.splines["id"](gate) - level, curves.vgs[0],
+        return brentq(lambda gate: curves.curve("id", gate) - level, curves.vgs[0],
                       curves.vgs[-1], xtol=1e-12)
 
 
