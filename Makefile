@@ -103,9 +103,10 @@ signoff: netlists layout guard-rings
 # 10 kHz, the same on a copy of the sources with the min-L fault planted, and the deep-N-well
 # study. signoff sim exits 1 on the 0.6 V samples, because it holds them to the cmrr_mismatch row's
 # 60 dB, which is not their row; the report reads every run it needs and fails on any that is
-# missing.
+# missing. Every cmrr run here sets study=1, so that it prints the slope of Gm and the points
+# around 0.6 V that the rows' own runs leave out.
 CMRR_FAULT := build/fault_min_l_cmrr
-CMRR_SIM := $(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic
+CMRR_SIM := $(SIGNOFF) sim signoff/haytail_ota.toml cmrr --schematic --at study=1
 LOOP_RUNS := $(SIGNOFF) sim signoff/haytail_ota.toml tail --schematic --corner $(TYPICAL) \
 	--out build/signoff/cmrr_tail && $(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic \
 	--corner $(TYPICAL) --at vcm=0.9 --out build/signoff/cmrr_tailloop
@@ -145,8 +146,9 @@ DNW_POINTS := --at vcm=0.6,0.9,1.2
 dnw-study: netlists layout
 	$(PY) -m haytail.dnw netlists --gds build/gds/ht_pair_n.gds --cells cells --out $(DNW_CELLS)
 	$(PY) -m haytail.design.cmrr study --gds build/gds/ht_pair_n.gds --out build/study_dnw/prediction.json
-	-$(DNW_SIM) cmrr --schematic $(DNW_POINTS) --samples 0 --out build/signoff/dnw_cmrr
-	-$(DNW_SIM) cmrr --schematic --corner tt_27 --at vcm=0.9 --samples 40 --out build/signoff/dnw_cmrr_mismatch
+	-$(DNW_SIM) cmrr --schematic $(DNW_POINTS) --at study=1 --samples 0 --out build/signoff/dnw_cmrr
+	-$(DNW_SIM) cmrr --schematic --corner tt_27 --at vcm=0.9 --at study=1 --samples 40 \
+		--out build/signoff/dnw_cmrr_mismatch
 	-$(DNW_SIM) tailloop --schematic $(DNW_POINTS) --out build/signoff/dnw_tailloop
 	-$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic $(DNW_POINTS) --out build/signoff/dnw_drawn_tailloop
 	$(PY) -m haytail.dnw report --drawn-cmrr build/signoff/cmrr_row/spec/cmrr \
@@ -194,6 +196,21 @@ crossings: netlists
 	$(CROSSED_SIM) tailloop --schematic --corner $(CROSSED) --out $(CROSSINGS_RUNS)_nominal_tailloop -j 2 || [ $$? -eq 1 ]
 	$(PY) -m haytail.crossings --config signoff/crossings.toml --nominal-config signoff/haytail_ota.toml \
 		--runs $(CROSSINGS_RUNS) --out reports/crossings.md
+
+# the loop and tailloop benches at tt_27 run once at each VCM of the cmrr row, and the points
+# that the run at 0.9 V steps through held against those separate runs; outside CI
+STEPPED_POINTS := 0.6,0.65,0.7,0.75,0.8,0.85,0.9,0.95,1.0,1.05,1.1,1.15,1.2
+
+.PHONY: stepped-case
+stepped-case: netlists
+	$(SIGNOFF) sim signoff/haytail_ota.toml loop --schematic --corner $(TYPICAL) \
+		--at vcm=$(STEPPED_POINTS) --out build/signoff/stepped_loop
+	$(SIGNOFF) sim signoff/haytail_ota.toml tailloop --schematic --corner $(TYPICAL) \
+		--at vcm=$(STEPPED_POINTS) --out build/signoff/stepped_tailloop
+	$(PY) -m haytail.stepped case --bench loop --corner $(TYPICAL) --runs build/signoff/stepped_loop \
+		--out tests/cases/stepped/loop_$(TYPICAL).csv
+	$(PY) -m haytail.stepped case --bench tailloop --corner $(TYPICAL) \
+		--runs build/signoff/stepped_tailloop --out tests/cases/stepped/tailloop_$(TYPICAL).csv
 
 # the pair cells' drain capacitances and common-mode rows, from the last make signoff
 pair-report: venv

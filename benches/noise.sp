@@ -5,6 +5,9 @@
 * idd (uA, IBIAS included) and the 10 kHz band. The spectrum is written to noise_spectrum.txt
 * and each device's part of the output noise to noise_parts.raw, in the run's folder.
 
+* the configuration selects KLU for every run, and ngspice runs no .noise under KLU
+.option sparse
+
 .param vcm=0.9 ibias=0.2u
 
 * supplies, input and load

@@ -1,13 +1,19 @@
 """Prediction check tests."""
 
 import math
+import os
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
 from haytail.design import check
 from haytail.design.check import CheckError
+
+# the real runner, for the test of the time-out; fake_signoff stands in for it elsewhere
+RUN_COMMAND = check.run_command
 
 LINE = "tail tt_27: itail_n=8.0666e-07, itail_ratio_n=2.0166, a_n=987.12, rof_n=8.6243e+08"
 
@@ -489,11 +495,18 @@ def printed(bench, figures, where=""):
 
 
 def fake_signoff(monkeypatch, tmp_path, lines, returncode=0, logs=None):
-    """Stand in for signoff sim: print lines for each bench and leave logs in its --out folder."""
+    """Stand in for signoff sim: print lines for each bench and leave logs in its --out folder.
+
+    No earlier run stands in for one here; the tests of runs with the same inputs are in
+    test_reuse.py.
+    """
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(check, "reused", lambda bench, corner, params: None)
+    monkeypatch.setattr(check, "inputs", lambda bench, corner: (
+        {"spec": [{"figure": "cmrr.cmrr_db", "at": {"vcm": [0.6, 0.65, 0.9]}}]}, "", [], {}, False))
     commands = []
 
-    def run(command, **options):
+    def run(command, timeout):
         commands.append(command)
         folder = Path(command[command.index("--out") + 1])
         assert not folder.exists(), "the last run was not removed"
@@ -503,7 +516,7 @@ def fake_signoff(monkeypatch, tmp_path, lines, returncode=0, logs=None):
             log.write_bytes(content) if isinstance(content, bytes) else log.write_text(content)
         return subprocess.CompletedProcess(command, returncode, "\n".join(lines[command[3]]) + "\n",
                                            "")
-    monkeypatch.setattr(check.subprocess, "run", run)
+    monkeypatch.setattr(check, "run_command", run)
     return commands
 
 
@@ -522,12 +535,17 @@ def test_run_through_signoff(monkeypatch, tmp_path, returncode):
     results = check.run(design_with(), "tt_27", check.simulate)
     print(f"exit {returncode}: {len(results)} comparisons from {len(commands)} runs")
     assert all(result.passed for result in results)
-    assert commands[0][-4:] == ["--samples", "0", "--out", "build/signoff/check_tail_tt_27"]
+    tail = next(command for command in commands if command[3] == "tail")
+    assert tail[-4:-1] == ["--samples", "0", "--out"]
+    assert tail[-1].startswith("build/signoff/check/tail_tt_27_")
+
+    # each call has a folder of its own
+    assert len({command[-1] for command in commands}) == len(commands)
 
     # a bench read at one point of its rows runs only that point
     loop = next(command for command in commands if command[3] == "loop")
     assert loop[loop.index("--at") + 1] == "vcm=0.9"
-    assert "--at" not in commands[0]
+    assert "--at" not in tail
 
 
 @pytest.mark.parametrize("returncode", [2, 3, -9])
@@ -566,25 +584,62 @@ def test_voided_run_fails_though_its_log_has_figures(monkeypatch, tmp_path):
     print(f"refused: {error.value}")
 
 
-@pytest.mark.parametrize("failure", ["timeout", "missing"])
-def test_signoff_that_cannot_run(monkeypatch, failure):
-    def run(command, **options):
-        if failure == "timeout":
-            raise subprocess.TimeoutExpired(command, options["timeout"])
-        raise FileNotFoundError(command[0])
-    monkeypatch.setattr(check.subprocess, "run", run)
-    with pytest.raises(CheckError, match="took over|not on PATH") as error:
-        check.simulate("op", "tt_27")
-    print(f"{failure}: {error.value}")
-
-
-def test_stale_run_removed(monkeypatch, tmp_path):
-    stale = tmp_path / "build/signoff/check_op_tt_27/spec/op/tt_27_vcm_0.9/run.log"
-    stale.parent.mkdir(parents=True)
-    stale.write_text("idd = 9.9\n")
+def test_signoff_not_on_path(monkeypatch, tmp_path):
     fake_signoff(monkeypatch, tmp_path, every_bench())
-    assert check.simulate("op", "tt_27")["idd"] == MEASURED["op"]["idd"]
-    print("the last run's folder removed before signoff sim")
+
+    def run(command, timeout):
+        raise FileNotFoundError(command[0])
+    monkeypatch.setattr(check, "run_command", run)
+    with pytest.raises(CheckError, match="not on PATH") as error:
+        check.simulate("op", "tt_27")
+    print(f"refused: {error.value}")
+
+
+def test_timeout_ends_the_process_group(monkeypatch, tmp_path):
+    # a signoff that starts a child of its own, as signoff starts ngspice, and hangs
+    fake_signoff(monkeypatch, tmp_path, every_bench())
+    monkeypatch.setattr(check, "run_command", RUN_COMMAND)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "signoff"
+    script.write_text("#!/bin/sh\n"
+                      "out=$(echo \"$@\" | sed 's/.*--out //')\n"
+                      "mkdir -p \"$out\"; touch \"$out/.signoff\"\n"
+                      "sleep 300 &\n"
+                      "echo $! > \"$CHILD_PID\"\n"
+                      "wait\n")
+    script.chmod(0o755)
+    pid_file = tmp_path / "child.pid"
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("CHILD_PID", str(pid_file))
+    monkeypatch.setattr(check, "TIMEOUT", 2)
+    with pytest.raises(CheckError, match="took over 2 s") as error:
+        check.simulate("op", "tt_27")
+    print(f"refused: {error.value}")
+
+    # the child is gone, and no folder, nor the marker in it, is left
+    child = int(pid_file.read_text())
+    for _ in range(50):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.1)
+    else:
+        os.kill(child, signal.SIGKILL)
+        pytest.fail("the child of signoff outlived the time-out")
+    left = list((tmp_path / "build/signoff/check").iterdir())
+    assert left == [], f"left behind: {left}"
+
+
+def test_each_call_has_its_own_folder(monkeypatch, tmp_path):
+    # two calls side by side never share a folder, so neither removes the other's run
+    commands = fake_signoff(monkeypatch, tmp_path, every_bench())
+    check.simulate("op", "tt_27")
+    check.simulate("op", "tt_27")
+    folders = [command[-1] for command in commands]
+    print(f"folders {folders}")
+    assert len(set(folders)) == 2
 
 
 def test_line_printed_twice_fails(monkeypatch, tmp_path):
@@ -617,10 +672,10 @@ def test_cut_line_read_from_run_log(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("logs, message", [
-    ({}, "cannot read .*run.log"),
-    ({"spec/op/tt_27_vcm_0.9/run.log": b"idd = 5.9\n\xff\xfe\n"}, "cannot read .*run.log"),
+    ({}, "run.log: no such file"),
+    ({"spec/op/tt_27_vcm_0.9/run.log": b"idd = 5.9\n\xff\xfe\n"}, "run.log: cannot be read"),
     ({"spec/op/tt_27_vcm_0.9/run.log": OP_LOG.replace("1.0338000000e+01", "failed")},
-     "t_start is not a number"),
+     "t_start = 'failed' is not a number"),
     ({"spec/op/tt_27_vcm_0.9/run.log": OP_LOG,
       "spec/op/tt_27_vcm_0.9/post.log": "idd = nan\n"}, "idd is nan"),
 ])

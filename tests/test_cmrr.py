@@ -13,12 +13,13 @@ from haytail import cmrr
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cmrr" / "fs_m40_vcm_0.6.txt"
+ROW_CASE = ROOT / "tests" / "cases" / "cmrr" / "fs_m40_vcm_0.6_row.txt"
 
 
 def test_read_figures_of_a_run():
     figures = cmrr.read_figures(CASE.read_text())
-    assert figures["cmrr_db"] == pytest.approx(97.009139843)
-    assert figures["vos_sys"] == pytest.approx(40.391493147)
+    assert figures["cmrr_db"] == pytest.approx(97.009113623)
+    assert figures["vos_sys"] == pytest.approx(40.39160044)
     assert figures["vcm_step"] == 0.01
 
 
@@ -61,7 +62,35 @@ def test_post_of_a_run():
     line = cmrr.post(CASE.read_text())
     name, value = line.split(" = ")
     assert name == "dlngm"
-    assert float(value) == pytest.approx(math.log(13.195523101 / 13.085905403) / 0.02, rel=1e-6)
+    assert float(value) == pytest.approx(math.log(13.196725071 / 13.084855477) / 0.02, rel=1e-6)
+
+
+def test_post_of_a_row_run_adds_nothing():
+    # the rows' runs leave the study out and print study = 0
+    assert cmrr.post(ROW_CASE.read_text()) == ""
+    print("a run of the rows gets no slope")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("study = 1.0000000000e+00\n", ""), "printed no study"),
+    (lambda text: text.replace("study = 1.0000000000e+00", "study = 5.0000000000e-01"),
+     "study = 0.5, not 0 or 1"),
+    (lambda text: text.replace("study = 1.0000000000e+00", "study = 2.0000000000e+00"),
+     "study = 2.0, not 0 or 1"),
+    (lambda text: text.replace("study = 1.0000000000e+00", "study = x"), "study = 'x' is not"),
+])
+def test_post_with_a_garbled_study_fails(edit, says):
+    text = edit(CASE.read_text())
+    with pytest.raises(cmrr.CmrrError, match=says) as error:
+        cmrr.post(text)
+    print(f"refused: {error.value}")
+
+
+def test_post_of_a_row_run_that_claims_the_study_fails():
+    # a row run whose study switch reads 1 must carry the slope inputs
+    text = ROW_CASE.read_text().replace("study = 0.0000000000e+00", "study = 1.0000000000e+00")
+    with pytest.raises(cmrr.CmrrError, match="printed no gm_lo"):
+        cmrr.post(text)
 
 
 @pytest.mark.parametrize("name", cmrr.SLOPE_INPUTS)
@@ -78,7 +107,16 @@ def test_post_script_prints_the_slope(tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith("dlngm = 4.17")
+    assert result.stdout.startswith("dlngm = 4.25")
+
+
+def test_post_script_prints_nothing_for_a_row_run(tmp_path):
+    (tmp_path / "run.log").write_text(ROW_CASE.read_text())
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cmrr_post.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
 
 
 def test_post_script_without_a_log_fails(tmp_path):
@@ -160,7 +198,7 @@ def test_read_run_without_post_log_fails(tmp_path):
 
 def test_read_run_of_a_failed_run_fails(tmp_path):
     write_run(tmp_path / "fs_m40_vcm_0.6", "Error: no such device\n")
-    with pytest.raises(cmrr.CmrrError, match="cmrr_db"):
+    with pytest.raises(cmrr.CmrrError, match="run.log: ngspice reported 'Error: no such device'"):
         cmrr.read_runs(tmp_path)
 
 

@@ -283,16 +283,16 @@ def report_lines(case):
 
 
 STEPPED_REFUSED = [
-    ((LOOP_LOW, shown("ugb_vcm", 1010), ""), "prints ugb_vcm 1 times, not 2 (1 at each of 2 VCM points)"),
+    ((LOOP_LOW, shown("ugb_vcm", 1010), ""), "prints ugb_vcm 1 times, not 2 (1 at each of 2 points)"),
     ((LOOP_LOW, shown("ugb_vcm", 1010), shown("ugb_vcm", 1010) * 2),
-     "prints ugb_vcm 3 times, not 2 (1 at each of 2 VCM points)"),
-    ((LOW_09, shown("pm_vcm", 54.42), ""), "prints pm_vcm 3 times, not 4 (2 at each of 2 VCM points)"),
+     "prints ugb_vcm 3 times, not 2 (1 at each of 2 points)"),
+    ((LOW_09, shown("pm_vcm", 54.42), ""), "prints pm_vcm 3 times, not 4 (2 at each of 2 points)"),
     ((LOW_09, shown("pm_vcm", 54.42), shown("pm_vcm", 54.42) * 2),
-     "prints pm_vcm 5 times, not 4 (2 at each of 2 VCM points)"),
+     "prints pm_vcm 5 times, not 4 (2 at each of 2 points)"),
     ((LOOP_HIGH, shown("vcm_point", 0.9), ""), "prints vcm_point 1 times, not 2"),
     ((LOOP_HIGH, shown("vcm_point", 0.6), ""), "prints gain_db_vcm before its first vcm_point"),
     ((LOW_09, shown("vcm_point", 0.9), shown("vcm_point", 0.95)),
-     "steps VCM through 0.6, 0.95 V, not through the row's 0.6, 0.9 V"),
+     "steps vcm_point through 0.6, 0.95, not through 0.6, 0.9"),
     ((LOOP_VALUES, "dc_gain_vcm,ss_m40_cap_low vcm=0.9,61.5,", "dc_gain_vcm,ss_m40_cap_low vcm=0.9,61.6,"),
      "values.csv gives gain_db_vcm = 61.6, which the log does not print"),
     ((LOOP_VALUES, "dc_gain_vcm,ss_m40_cap_low vcm=0.9,61.5,dB,schematic\n", ""),
@@ -312,7 +312,7 @@ def test_reversed_vcm_points_are_refused(tmp_path, monkeypatch, capsys):
     case_copy(tmp_path, monkeypatch, (LOOP_LOW, shown("vcm_point", 0.6), "vcm_point = first\n"),
               (LOOP_LOW, shown("vcm_point", 0.9), shown("vcm_point", 0.6)),
               (LOOP_LOW, "vcm_point = first\n", shown("vcm_point", 0.9)))
-    refused(capsys, "ss_m40_cap_low_vcm_0.9/run.log steps VCM through 0.9, 0.6 V, not through the row's 0.6, 0.9 V")
+    refused(capsys, "ss_m40_cap_low_vcm_0.9/run.log steps vcm_point through 0.9, 0.6, not through 0.6, 0.9")
 
 
 @pytest.mark.parametrize("log, bench", [(LOOP_LOW, "loop"), (HIGH_09, "tailloop"),
@@ -392,7 +392,7 @@ def test_tail_margin_printed_other_than_26_times_fails(tmp_path, times):
 def test_figure_moved_to_another_point_fails(tmp_path):
     lines = loop_lines(STEPS)
     lines.insert(lines.index(shown("pm_vcm", 82)) + 1, lines.pop(lines.index(shown("pm_vcm", 83))))
-    with pytest.raises(crossings.CrossingsError, match="prints pm_vcm 0 times at VCM 0.6 V, not 1"):
+    with pytest.raises(crossings.CrossingsError, match="prints pm_vcm 0 times at vcm_point 0.6, not 1"):
         steps_of(tmp_path, "loop", lines)
 
 
@@ -405,8 +405,8 @@ def test_figure_before_the_first_point_fails(tmp_path):
 @pytest.mark.parametrize("points, says", [
     (STEPS[:12], "prints vcm_point 12 times, not 13"),
     ((*STEPS, 1.25), "prints vcm_point 14 times, not 13"),
-    ((STEPS[1], STEPS[0], *STEPS[2:]), "steps VCM through 0.65, 0.6, 0.7"),
-    ((*STEPS[:6], STEPS[7], STEPS[6], *STEPS[8:]), "steps VCM through 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.95, 0.9"),
+    ((STEPS[1], STEPS[0], *STEPS[2:]), "steps vcm_point through 0.65, 0.6, 0.7"),
+    ((*STEPS[:6], STEPS[7], STEPS[6], *STEPS[8:]), "steps vcm_point through 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.95, 0.9"),
 ])
 def test_vcm_points_other_than_the_row_fail(tmp_path, points, says):
     with pytest.raises(crossings.CrossingsError, match=says):
@@ -447,7 +447,7 @@ def test_point_with_no_run_is_refused(tmp_path, monkeypatch, capsys):
 def test_missing_values_are_refused(tmp_path, monkeypatch, capsys):
     case = case_copy(tmp_path, monkeypatch)
     (case / "runs_nominal_loop" / "spec" / "values.csv").unlink()
-    refused(capsys, "runs_nominal_loop/spec/values.csv is missing")
+    refused(capsys, "runs_nominal_loop/spec/values.csv: no such file")
 
 
 def test_missing_config_is_refused(tmp_path, monkeypatch, capsys):
@@ -646,7 +646,7 @@ def test_pm_printed_other_than_twice_is_refused(tmp_path, monkeypatch, capsys, n
 def test_missing_nominal_tail_runs_are_refused(tmp_path, monkeypatch, capsys):
     case = case_copy(tmp_path, monkeypatch)
     shutil.rmtree(case / "runs_nominal_tailloop")
-    refused(capsys, "runs_nominal_tailloop/spec/values.csv is missing")
+    refused(capsys, "runs_nominal_tailloop/spec/values.csv: no such file")
 
 
 TAIL_GARBLED = [

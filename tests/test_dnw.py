@@ -173,9 +173,9 @@ def test_cmrr_run_read(tmp_path):
     (CMRR_LOG, None, "post.log: no such file"),
     (CMRR_LOG.replace("cmrr_db = 1.0e+02", "cmrr_db = 1.0e+0x2"), "dlngm = 0.06\n", "not a number"),
     (CMRR_LOG.replace("cmrr_db = 1.0e+02", "cmrr_db = nan"), "dlngm = 0.06\n", "cmrr_db is nan"),
-    (CMRR_LOG.replace("cmrr_db = 1.0e+02\n", ""), "dlngm = 0.06\n", "cmrr_db printed 0 times"),
-    (CMRR_LOG, "dlngm = 0.06\ndlngm = 0.07\n", "dlngm printed 2 times"),
-    (CMRR_LOG, "", "dlngm printed 0 times"),
+    (CMRR_LOG.replace("cmrr_db = 1.0e+02\n", ""), "dlngm = 0.06\n", "cmrr_db is printed 0 times, not once"),
+    (CMRR_LOG, "dlngm = 0.06\ndlngm = 0.07\n", "dlngm is printed 2 times, not once"),
+    (CMRR_LOG, "", "dlngm is printed 0 times, not once"),
 ])
 def test_garbled_cmrr_run_refused(tmp_path, log, post, says):
     folder = cmrr_run(tmp_path / "tt_27_vcm_0.9", log, post)

@@ -54,8 +54,8 @@ def test_case_log_parses(log_text):
 
 @pytest.mark.parametrize("bad, message", [
     ("n_vsb0_gm = 1.021549e-05 S", "not a figure line"),
-    ("n_vsb0_gm = 1.0215#9e-05", "n_vsb0_gm is not a number"),
-    ("n_vsb0_gm = nan", "n_vsb0_gm is not finite"),
+    ("n_vsb0_gm = 1.0215#9e-05", "line \\d+: n_vsb0_gm = '1.0215#9e-05' is not a number"),
+    ("n_vsb0_gm = nan", "line \\d+: n_vsb0_gm is nan"),
     ("n_vsb0_gm 1.021549e-05", "not a figure line"),
 ])
 def test_garbled_line_fails(log_text, bad, message):

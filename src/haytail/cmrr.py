@@ -3,14 +3,12 @@
 import json
 import math
 import os
-import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
-# a printed figure, as ngspice's print gives it: "cmrr_db = 1.0343006583e+02"
-FIGURE = re.compile(r"^(?P<name>[a-z]\w*) = (?P<value>\S+)\s*$")
+from haytail import runs
 
 # the names that the post script needs from the bench
 SLOPE_INPUTS = ("gm_lo", "gm_hi", "vcm_step")
@@ -20,22 +18,16 @@ class CmrrError(RuntimeError):
     """A run's output is missing a figure or cannot be read."""
 
 
-def read_figures(text):
+def read_figures(text, source="log"):
     """Every "name = value" line of a run log, each name once."""
+    try:
+        found = runs.printed(text, source)
+    except runs.RunError as error:
+        raise CmrrError(str(error)) from None
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name = match["name"]
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise CmrrError(f"{name}: {match['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CmrrError(f"{name} is {value}")
+    for name, value in found:
         if name in figures:
-            raise CmrrError(f"{name} is printed twice")
+            raise CmrrError(f"{source}: {name} is printed twice")
         figures[name] = value
     return figures
 
@@ -49,12 +41,22 @@ def ln_slope(gm_lo, gm_hi, step):
     return (math.log(gm_hi) - math.log(gm_lo)) / (2 * step)
 
 
-def post(text):
-    """The figures that the post script adds to a run of the cmrr bench."""
-    figures = read_figures(text)
+def post(text, source="log"):
+    """The figures that the post script adds to a run of the cmrr bench.
+
+    A run of the rows (study = 0) prints no slope inputs and gets no figures; a study run
+    (study = 1) must print them all.
+    """
+    figures = read_figures(text, source)
+    study = figures.get("study")
+    if study not in (0.0, 1.0):
+        raise CmrrError(f"{source}: the run printed study = {study}, not 0 or 1"
+                        if study is not None else f"{source}: the run printed no study")
+    if study == 0.0:
+        return ""
     missing = [name for name in SLOPE_INPUTS if name not in figures]
     if missing:
-        raise CmrrError(f"the run printed no {', '.join(missing)}")
+        raise CmrrError(f"{source}: the run printed no {', '.join(missing)}")
     slope = ln_slope(figures["gm_lo"], figures["gm_hi"], figures["vcm_step"])
     return f"dlngm = {slope:.6e}"
 
@@ -90,10 +92,12 @@ def post_main():
         return 1
     log = Path(folder) / "run.log"
     try:
-        print(post(log.read_text()))
-    except (OSError, CmrrError) as error:
-        print(f"cmrr post: {log}: {error}", file=sys.stderr)
+        added = post(runs.read_text(log), str(log))
+    except (runs.RunError, CmrrError) as error:
+        print(f"cmrr post: {error}", file=sys.stderr)
         return 1
+    if added:
+        print(added)
     return 0
 
 
@@ -137,22 +141,34 @@ LOOP_FIGURES = (("ycm_n", "ycm_10k", "predictions", "S"),
                 ("yof_n", "yof_10k", "predictions", "S"),
                 ("gain_10k_n", "gain_10k", "loop_predictions", "dB"))
 
-# a run's folder, as signoff names it: "fs_m40_vcm_0.6" or "tt_27_vcm_0.9_sample_12"
-RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)_vcm_(?P<vcm>[\d.]+)(?:_sample_(?P<sample>\d+))?$")
+def run_key(name):
+    """(corner, vcm, sample) of a run folder's name, as in "fs_m40_study_1.0_vcm_0.6" or
+    "tt_27_study_1.0_vcm_0.9_sample_12", or None for a folder of no run at a VCM."""
+    try:
+        corner, params, sample = runs.parse_folder_name(name, CORNERS)
+    except runs.RunError:
+        return None
+    if "vcm" not in params or set(params) - {"vcm", "study"}:
+        return None
+    return corner, round(params["vcm"], 3), sample
 
 
 def read_run(folder):
     """The figures of one run: its run log and what the post script added."""
     folder = Path(folder)
+    try:
+        logs = ((folder / "run.log", runs.read_run(folder)),
+                (folder / "post.log", runs.read_log(folder / "post.log")))
+    except runs.RunError as error:
+        raise CmrrError(str(error)) from None
     figures = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.is_file():
-            raise CmrrError(f"{path}: no such file")
-        for key, value in read_figures(path.read_text()).items():
+    for path, found in logs:
+        for key, values in found.items():
+            if len(values) > 1:
+                raise CmrrError(f"{path}: {key} is printed {len(values)} times, not once")
             if key in figures:
                 raise CmrrError(f"{folder}: {key} is printed by both the run and its post script")
-            figures[key] = value
+            figures[key] = values[0]
     if "cmrr_db" not in figures or "dlngm" not in figures:
         raise CmrrError(f"{folder}: the run printed no cmrr_db or no dlngm")
     return figures
@@ -163,16 +179,17 @@ def read_runs(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise CmrrError(f"{folder}: no such folder")
-    runs = {}
+    found = {}
     for path in sorted(folder.iterdir()):
-        match = RUN_FOLDER.match(path.name)
-        if not path.is_dir() or not match:
+        key = run_key(path.name)
+        if not path.is_dir() or key is None:
             continue
-        key = (match["corner"], round(float(match["vcm"]), 3), int(match["sample"] or 0))
-        runs[key] = read_run(path)
-    if not runs:
+        if key in found:
+            raise CmrrError(f"{folder}: two runs at {key}")
+        found[key] = read_run(path)
+    if not found:
         raise CmrrError(f"{folder}: no runs of the cmrr bench")
-    return runs
+    return found
 
 
 def need(runs, keys, where):
@@ -324,20 +341,16 @@ def read_logs(folders, names):
     """The figures `names` from the run logs in folders; each must be printed exactly once."""
     figures = {}
     for folder in folders:
-        path = Path(folder) / "run.log"
-        if not path.is_file():
-            raise CmrrError(f"{path}: no such file")
-        for line in path.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if not match or match["name"] not in names:
-                continue
-            if match["name"] in figures:
-                raise CmrrError(f"{path}: {match['name']} is printed twice")
-            try:
-                figures[match["name"]] = float(match["value"])
-            except ValueError:
-                raise CmrrError(f"{path}: {match['name']}: {match['value']!r} is not a "
-                                "number") from None
+        try:
+            found = runs.read_run(folder)
+        except runs.RunError as error:
+            raise CmrrError(str(error)) from None
+        for name in names:
+            values = found.get(name, [])
+            if len(values) > 1 or (values and name in figures):
+                raise CmrrError(f"{Path(folder) / 'run.log'}: {name} is printed twice")
+            if values:
+                figures[name] = values[0]
     missing = [name for name in names if name not in figures]
     if missing:
         raise CmrrError(f"{', '.join(str(folder) for folder in folders)}: no "
@@ -592,7 +605,7 @@ def render(row, low, fault, plot_name, design, loops, study):
 
     text = f"""# CMRR of the whole OTA
 
-`benches/cmrr.sp` drives both inputs of `haytail_ota` through equal networks, 1 F from an AC source and 1 GH from a DC level: INP from VCM and INN from OUT. The 1 GH closes the follower at DC only, so the block sits at the follower's DC point (OUT at VCM plus its offset) and every mismatch sample keeps its own offset, while at 10 kHz it runs open-loop into 1 pF. cmrr_db is 20 log(Adm/Acm) at 10 kHz, with Adm from half the drive on each input in opposite phase and Acm from the whole drive on both. The bench also prints these figures:
+`benches/cmrr.sp` drives both inputs of `haytail_ota` through equal networks, 1 F from an AC source and 1 GH from a DC level: INP from VCM and INN from OUT. The 1 GH closes the follower at DC only, so the block sits at the follower's DC point (OUT at VCM plus its offset) and every mismatch sample keeps its own offset, while at 10 kHz it runs open-loop into 1 pF. cmrr_db is 20 log(Adm/Acm) at 10 kHz, with Adm from half the drive on each input in opposite phase and Acm from the whole drive on both. The bench also prints these figures, those from `gm_lo` on only with `study = 1`, which every run of this report sets and the rows' own runs do not:
 
 | figure | meaning |
 | --- | --- |
@@ -608,9 +621,9 @@ The operating point is solved with reltol 1e-6, because the offset is tens of mi
 You make every figure below, the plot and this file with `make cmrr-report`. It runs these commands on the schematics, then the first and the last two again on a copy of the sources in `build/fault_min_l_cmrr` with `tests/faults/min_l_tail.patch` planted, and then `make dnw-study` for the last section:
 
 ```
-signoff sim signoff/haytail_ota.toml cmrr --schematic --out build/signoff/cmrr_row
-signoff sim signoff/haytail_ota.toml cmrr --schematic --corner tt_27 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_tt_27
-signoff sim signoff/haytail_ota.toml cmrr --schematic --corner fs_m40 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_fs_m40
+signoff sim signoff/haytail_ota.toml cmrr --schematic --at study=1 --out build/signoff/cmrr_row
+signoff sim signoff/haytail_ota.toml cmrr --schematic --at study=1 --corner tt_27 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_tt_27
+signoff sim signoff/haytail_ota.toml cmrr --schematic --at study=1 --corner fs_m40 --at vcm=0.6 --samples 40 --out build/signoff/cmrr_low_fs_m40
 signoff sim signoff/haytail_ota.toml tail --schematic --corner tt_27 --out build/signoff/cmrr_tail
 signoff sim signoff/haytail_ota.toml tailloop --schematic --corner tt_27 --at vcm=0.9 --out build/signoff/cmrr_tailloop
 ```

@@ -1,7 +1,6 @@
 """Crossings of the specification's corners."""
 
 import argparse
-import csv
 import dataclasses
 import math
 import re
@@ -10,18 +9,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from haytail import runs
+
 BENCHES = ("op", "loop", "cmrr", "tailloop")
 TYPICAL_VCM = 0.9
-HEADER = ["row", "where", "value", "unit", "netlist"]
-
-# where a value was taken, as signoff writes it: "ss_m40_cap_low vcm=0.9"
-WHERE = re.compile(r"^(?P<corner>\w+) vcm=(?P<vcm>\d+(\.\d*)?)$")
-
-# a value that ngspice prints by print or by meas: "pm = 6.1059600000e+01"
-PRINTED = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)$")
-
-# lines of an ngspice log that void a run or leave a measure empty
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|failed!|aborted|timestep too small", re.I)
 
 # columns of the op table: heading, figure, index among the values printed at one point
 OP_COLUMNS = (
@@ -226,43 +217,28 @@ def read_values(folder):
     """{(row, corner, vcm): [values]} from a run folder's spec/values.csv."""
     path = Path(folder) / "spec" / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise CrossingsError(f"{path} is missing") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise CrossingsError(f"cannot read {path}: {error}") from None
-    if not lines or lines[0] != HEADER:
-        raise CrossingsError(f"{path} does not begin with {','.join(HEADER)}")
+        table = runs.read_values(folder)
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise CrossingsError(f"{path}:{number} has {len(line)} fields, not {len(HEADER)}")
-        row, where, text = line[:3]
-        value = number_of(f"{path}:{number}", row, text)
-        match = WHERE.match(where)
-        if not match:
-            # mismatch samples belong to no row here
-            if " sample " in where:
-                continue
-            raise CrossingsError(f"{path}:{number}: cannot read the point {where!r}")
-        values.setdefault((row, match["corner"], float(match["vcm"])), []).append(value)
+    for row, where, value in table:
+        try:
+            corner, params, sample = runs.parse_where(where)
+        except runs.RunError:
+            raise CrossingsError(f"{path}: row {row}: cannot read the point {where!r}") from None
+        # mismatch samples belong to no row here
+        if sample:
+            continue
+        if set(params) != {"vcm"}:
+            raise CrossingsError(f"{path}: row {row}: cannot read the point {where!r}")
+        values.setdefault((row, corner, params["vcm"]), []).append(value)
     return values
-
-
-def run_folder(folder, bench, corner, vcm):
-    return Path(folder) / "spec" / bench / f"{corner}_vcm_{vcm}"
 
 
 def void_reason(folder, bench, corner, vcm):
     """The first error line of a run that gave no value."""
-    log = run_folder(folder, bench, corner, vcm) / "run.log"
-    if not log.is_file():
-        raise CrossingsError(f"{folder} holds no run of {bench} at {corner} vcm={vcm}")
-    for line in log.read_text(errors="replace").splitlines():
-        if ERROR_LINE.search(line):
-            return line.strip()
-    return "no error line in run.log"
+    _, text = read_log(folder, bench, corner, vcm)
+    return runs.error_line(text) or "no error line in run.log"
 
 
 def read_bench(folder, bench, rows, corners):
@@ -287,9 +263,9 @@ def read_bench(folder, bench, rows, corners):
 
     # read the stepped figures of every run that gave them from its log
     stepped = [row for row in rows if row.bench == bench and row.steps]
-    runs = dict.fromkeys((corner, vcm) for corner in corners for row in stepped for vcm in row.vcms
-                         if (row.name, corner, vcm) in found)
-    for corner, vcm in runs:
+    given = dict.fromkeys((corner, vcm) for corner in corners for row in stepped for vcm in row.vcms
+                          if (row.name, corner, vcm) in found)
+    for corner, vcm in given:
         log, printed = read_steps(folder, bench, corner, vcm, stepped[0].steps)
         voided = {row.figure for row in stepped if (row.name, corner, vcm) not in found}
         for row in stepped:
@@ -303,42 +279,14 @@ def read_bench(folder, bench, rows, corners):
     return Bench(bench, Path(folder), values, voids)
 
 
-def volts(points):
-    return ", ".join(f"{point:g}" for point in points) + " V"
-
-
 def read_steps(folder, bench, corner, vcm, steps):
     """(log, {(name, point): [values]}) of the figures that one run prints at each VCM point it steps through."""
-    log, items = read_log(folder, bench, corner, vcm)
-    expected = STEPPED[bench]
-
-    # give each stepped value to the last point printed before it
-    points, found = [], {}
-    for name, text in items:
-        if name == STEP_MARK:
-            points.append(number_of(log, name, text))
-        elif name in expected:
-            if not points:
-                raise CrossingsError(f"{log} prints {name} before its first {STEP_MARK}")
-            found.setdefault((name, len(points) - 1), []).append(number_of(log, name, text))
-
-    # check the points against the row's, in its order
-    if len(points) != len(steps):
-        raise CrossingsError(f"{log} prints {STEP_MARK} {len(points)} times, not {len(steps)}")
-    if not all(math.isclose(point, step, abs_tol=1e-6) for point, step in zip(points, steps)):
-        raise CrossingsError(f"{log} steps VCM through {volts(points)}, not through the row's {volts(steps)}")
-
-    # check how often each figure is printed, in all and at each point
-    for name, times in expected.items():
-        total = sum(len(found.get((name, index), [])) for index in range(len(steps)))
-        if total != times * len(steps):
-            raise CrossingsError(f"{log} prints {name} {total} times, not {times * len(steps)} "
-                                 f"({times} at each of {len(steps)} VCM points)")
-        for index, step in enumerate(steps):
-            count = len(found.get((name, index), []))
-            if count != times:
-                raise CrossingsError(f"{log} prints {name} {count} times at VCM {step:g} V, not {times}")
-    return log, {(name, steps[index]): numbers for (name, index), numbers in found.items()}
+    log, text = read_log(folder, bench, corner, vcm)
+    try:
+        points = runs.stepped(text, STEP_MARK, STEPPED[bench], steps, str(log))
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
+    return log, {(name, point): numbers for point, figures in points.items() for name, numbers in figures.items()}
 
 
 def agree(log, name, printed, listed):
@@ -359,38 +307,26 @@ class TailPoint:
 
 
 def read_log(folder, bench, corner, vcm):
-    """(path, [(name, text of the value)] in print order) of a run's log."""
-    log = run_folder(folder, bench, corner, vcm) / "run.log"
+    """(path, text) of one run's log."""
+    log = runs.run_folder(folder, bench, corner, {"vcm": vcm}) / "run.log"
+    if not log.is_file():
+        raise CrossingsError(f"{folder} holds no run of {bench} at {corner} vcm={vcm}")
     try:
-        lines = log.read_text(errors="replace").splitlines()
-    except FileNotFoundError:
-        raise CrossingsError(f"{folder} holds no run of {bench} at {corner} vcm={vcm}") from None
-    except OSError as error:
-        raise CrossingsError(f"cannot read {log}: {error}") from None
-    matches = (PRINTED.match(line.strip()) for line in lines)
-    return log, [(match["name"], match["value"]) for match in matches if match]
-
-
-def number_of(log, name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CrossingsError(f"{log}: {name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CrossingsError(f"{log}: {name} is {text}")
-    return value
-
-
-def printed_numbers(log, items, name):
-    return [number_of(log, name, text) for other, text in items if other == name]
+        return log, runs.read_text(log)
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
 
 
 def read_tail_point(folder, corner, vcm, listed):
     """Both loops' margins and crossovers from one tailloop run's log, checked against values.csv."""
-    log, printed = read_log(folder, "tailloop", corner, vcm)
+    log, text = read_log(folder, "tailloop", corner, vcm)
+    try:
+        printed = runs.named(text, {"pm", *CROSSOVERS}, str(log))
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
 
     # tell N from P by print order, because both loops print pm under one name
-    margins = printed_numbers(log, printed, "pm")
+    margins = [value for name, value in printed if name == "pm"]
     if len(margins) != len(LOOPS):
         raise CrossingsError(f"{log} prints pm {len(margins)} times, not twice (N, then P)")
     if listed is not None and (len(listed) != len(margins) or
@@ -400,7 +336,7 @@ def read_tail_point(folder, corner, vcm, listed):
     # check that meas and print agree on each crossover
     crossovers = []
     for name in CROSSOVERS:
-        numbers = printed_numbers(log, printed, name)
+        numbers = [value for other, value in printed if other == name]
         if any(not math.isclose(value, numbers[0], rel_tol=TOLERANCE) for value in numbers):
             raise CrossingsError(f"{log} prints {name} as {numbers}, which differ")
         crossovers.append(numbers[0] / 1e3 if numbers else None)
@@ -698,15 +634,15 @@ def merged(crossing, nominal, name=None):
     return Bench(name or "all", Path("."), values, [])
 
 
-def report(config_path, nominal_path, runs, rows, pairs, crossing, nominal, version, count, loops, caps, unrun):
+def report(config_path, nominal_path, prefix, rows, pairs, crossing, nominal, version, count, loops, caps, unrun):
     """The text of the report; loops holds the tail loops' points (at the rows' VCM, stepped), caps the MIM corners."""
     crossings = list(pairs)
     nominals = list(dict.fromkeys(pairs.values()))
     order = [name for base in nominals for name in [*(c for c in crossings if pairs[c] == base), base]]
     vcms = max((row.vcms for row in rows if row.bench == "cmrr"), key=len)
     typical, stepped = loops
-    commands = [command(config_path, bench, crossings, f"{runs}_{bench}") for bench in BENCHES]
-    commands += [command(nominal_path, bench, nominals, f"{runs}_nominal_{bench}") for bench in BENCHES]
+    commands = [command(config_path, bench, crossings, f"{prefix}_{bench}") for bench in BENCHES]
+    commands += [command(nominal_path, bench, nominals, f"{prefix}_nominal_{bench}") for bench in BENCHES]
     lines, missed = verdicts(rows, crossing, nominal, pairs)
     voids = [(bench.name, *void) for bench in [*crossing, *nominal] for void in bench.voids]
     benches, open_names = unrun
@@ -757,7 +693,7 @@ def report(config_path, nominal_path, runs, rows, pairs, crossing, nominal, vers
                                     pairs) + tail_shifts(stepped, pairs)), ""]
 
     def made_by(name):
-        return f"The figures come from the runs in `{runs}_{name}` and `{runs}_nominal_{name}`."
+        return f"The figures come from the runs in `{prefix}_{name}` and `{prefix}_nominal_{name}`."
 
     text += ["## Operating point", "",
              "The op bench runs at VCM 0.9 V. The two ib_ratio values are the floating IB over the N loop's copy "

@@ -7,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from haytail import cmrr, spice
+from haytail import cmrr, runs, spice
 
 PAIR = "ht_pair_n"
 BLOCK = "haytail_ota"
@@ -207,43 +207,29 @@ def write_netlists(cells, gds, out, kit=None):
 
 def read_log(path):
     """Every "name = value" line of a log, as name to the list of its values in order."""
-    path = Path(path)
-    if not path.is_file():
-        raise DnwError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = cmrr.FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise DnwError(f"{path}: {match['name']} = {match['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DnwError(f"{path}: {match['name']} is {value}")
-        figures.setdefault(match["name"], []).append(value)
-    return figures
+    try:
+        return runs.read_log(path)
+    except runs.RunError as error:
+        raise DnwError(str(error)) from None
 
 
 def read_cmrr_run(folder):
     """cmrr_db, vos_sys, dlngm and gm_n of one run of the cmrr bench."""
-    folder = Path(folder)
-    figures = read_log(folder / "run.log")
-    for name, values in read_log(folder / "post.log").items():
-        figures.setdefault(name, []).extend(values)
-    picked = {}
-    for name in ("cmrr_db", "vos_sys", "dlngm", "gm_n"):
-        values = figures.get(name, [])
-        if len(values) != 1:
-            raise DnwError(f"{folder}: {name} printed {len(values)} times, expected once")
-        picked[name] = values[0]
-    return picked
+    try:
+        figures = runs.read_run(folder, post=True)
+        return {name: runs.once(figures, name, str(folder))
+                for name in ("cmrr_db", "vos_sys", "dlngm", "gm_n")}
+    except runs.RunError as error:
+        raise DnwError(str(error)) from None
 
 
 def read_tailloop_run(folder):
     """Phase margins of the N and P tail loops in one run of the tailloop bench."""
     folder = Path(folder)
-    values = read_log(folder / "run.log").get("pm", [])
+    try:
+        values = runs.read_run(folder).get("pm", [])
+    except runs.RunError as error:
+        raise DnwError(str(error)) from None
     if len(values) != 2:
         raise DnwError(f"{folder / 'run.log'}: pm printed {len(values)} times, expected twice")
     return {"pm_n": values[0], "pm_p": values[1]}
@@ -256,9 +242,10 @@ def index_runs(folder):
         raise DnwError(f"{folder}: no such folder")
     runs = {}
     for path in folder.iterdir():
-        match = cmrr.RUN_FOLDER.match(path.name)
-        if path.is_dir() and match:
-            key = (match["corner"], round(float(match["vcm"]), 3), int(match["sample"] or 0))
+        key = cmrr.run_key(path.name)
+        if path.is_dir() and key is not None:
+            if key in runs:
+                raise DnwError(f"{folder}: two runs at {key}")
             runs[key] = path
     return runs
 
@@ -270,7 +257,7 @@ def read_runs(folder, keys, reader):
     for key in keys:
         if key not in index:
             corner, vcm, sample = key
-            name = f"{corner}_vcm_{vcm}" + (f"_sample_{sample}" if sample else "")
+            name = runs.folder_name(corner, {"vcm": vcm}, sample)
             raise DnwError(f"{Path(folder) / name}: no such run")
         figures[key] = reader(index[key])
     return figures

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from haytail import cmrr
-from haytail.design import check
+from haytail import cmrr, runs
 
 PROJECT = cmrr.LIMITS.parent / "haytail_ota.toml"
 ROOT = cmrr.LIMITS.parents[1]
@@ -112,41 +111,18 @@ def bound(row):
 def read_text(path):
     """A text file, failing when it is missing or cannot be read."""
     try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise FollowerError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as problem:
-        raise FollowerError(f"{path}: cannot be read ({problem})") from None
+        return runs.read_text(path)
+    except runs.RunError as error:
+        raise FollowerError(str(error)) from None
 
 
 def read_printed(path, counts):
     """The figures named in counts from one run log, in the order printed, each printed exactly
     as many times as counts says."""
-    path = Path(path)
-    text = read_text(path)
-
-    values = {name: [] for name in counts}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in counts:
-            continue
-        match = cmrr.FIGURE.match(line.strip())
-        if match is None:
-            raise FollowerError(f"{path}: cannot read {line.strip()!r}")
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise FollowerError(f"{path}: {match['name']} is not a number "
-                                f"({match['value']!r})") from None
-        if not math.isfinite(value):
-            raise FollowerError(f"{path}: {match['name']} is {value}")
-        values[match["name"]].append(value)
-
-    for name, count in counts.items():
-        if len(values[name]) != count:
-            raise FollowerError(f"{path}: {name} is printed {len(values[name])} times, "
-                                f"not {count}")
-    return values
+    try:
+        return runs.counted(read_text(path), counts, str(path))
+    except runs.RunError as error:
+        raise FollowerError(str(error)) from None
 
 
 def corner_folders(folder, bench, inputs):
@@ -154,7 +130,11 @@ def corner_folders(folder, bench, inputs):
     folder = Path(folder)
     if not folder.is_dir():
         raise FollowerError(f"{folder}: no such folder")
-    return {corner: check.run_folder(folder, bench, corner, inputs) for corner in CORNERS}
+    try:
+        params = runs.where_params(inputs)
+    except runs.RunError as error:
+        raise FollowerError(f"{folder}: {error}") from None
+    return {corner: runs.run_folder(folder, bench, corner, params) for corner in CORNERS}
 
 
 def read_corners(folder, bench, inputs, counts):

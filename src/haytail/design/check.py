@@ -3,15 +3,31 @@
 import argparse
 import json
 import math
+import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from haytail import runs
+
 CONFIG = "signoff/haytail_ota.toml"
 RUNS = Path("build/signoff")
+# each call's own --out folders, under which later calls look for a run with the same inputs
+CHECK_RUNS = RUNS / "check"
+# the specification check's runs of `make signoff`
+SPEC_RUNS = RUNS / "haytail_ota"
+# each run that a call made, kept by its content key: signoff copies the build into a fault's
+# copy without the contents of its own run folders, so the runs of `make test` reach a fault's
+# command only from here
+STORE = Path("build/runs")
+# what a run folder keeps in the store
+KEPT = ("run.sp", "cells.spice", "run.log", "post.log")
 # seconds that one bench may run
 TIMEOUT = 900
 
@@ -76,8 +92,6 @@ SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<where>(?: [\w.]+=[\w.+
                      r"(?P<figures>.+)$")
 # signoff sim prints 30 figures a line at most and counts the rest, as in "... and 9 more"
 LEFT_OFF = re.compile(r" and \d+ more$")
-# a figure in a run's log, as ngspice's print writes it: "pm_n = 6.2004800000e+01"
-LOGGED = re.compile(r"^(?P<name>[a-z]\w*) = (?P<value>\S+)\s*$")
 
 
 class CheckError(RuntimeError):
@@ -159,40 +173,23 @@ def parse_summary(text, bench, corner, where=""):
     return parse_figures(LEFT_OFF.sub("", line), label(bench, corner, where))
 
 
-def read_log(folder, point):
+def read_log(folder, point, post=True):
     """Every figure of one run from its run.log and post.log, in the summary's form."""
-    values = {}
-    for name in ("run.log", "post.log"):
-        path = Path(folder) / name
-        if name == "post.log" and not path.exists():
-            continue
-        try:
-            lines = path.read_text().splitlines()
-        except (OSError, UnicodeDecodeError) as error:
-            raise CheckError(f"{point}: cannot read {path}: {error}") from None
-        for line in lines:
-            match = LOGGED.match(line.strip())
-            if match is None:
-                continue
-            try:
-                value = float(match["value"])
-            except ValueError:
-                raise CheckError(f"{point}: {match['name']} is not a number "
-                                 f"({match['value']!r}) in {path}") from None
-            if not math.isfinite(value):
-                raise CheckError(f"{point}: {match['name']} is {value} in {path}")
-            values.setdefault(match["name"], []).append(value)
+    try:
+        found = runs.read_run(folder, post=post and (Path(folder) / "post.log").exists())
+    except runs.RunError as error:
+        raise CheckError(f"{point}: {error}") from None
 
     # keep a repeated value once, and two different ones as their least and greatest
     figures = {}
-    for name, numbers in values.items():
+    for name, numbers in found.items():
         figures[name] = numbers[0] if len(set(numbers)) == 1 else (min(numbers), max(numbers))
     return figures
 
 
 def run_folder(folder, bench, corner, where=""):
     """The folder of one run under a signoff sim --out folder."""
-    return Path(folder) / "spec" / bench / re.sub(r"[^\w.+-]", "_", f"{corner} {where}".strip())
+    return runs.run_folder(folder, bench, corner, runs.where_params(where))
 
 
 def read_point(text, folder, bench, corner, where=""):
@@ -226,12 +223,25 @@ def compare(figure, predicted, measured, kind, tolerance):
     raise ValueError(f"unknown comparison {kind!r}")
 
 
+def run_command(command, timeout):
+    """Run a command in a process group of its own; a time-out ends the whole group."""
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+
+
 def signoff_sim(bench, corner, folder, where=""):
     """Run one bench on the schematics at one corner into folder, and return what it printed.
 
     where, as in "vcm=0.9", runs only that point of the bench's rows. Exit 1 only says that
     a row is not met or a run was voided, which signoff judges and the figures show, so it
-    is not an error here.
+    is not an error here. A run that times out leaves no folder behind.
     """
     command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner]
     if where:
@@ -244,10 +254,11 @@ def signoff_sim(bench, corner, folder, where=""):
         shutil.rmtree(folder)
 
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+        result = run_command(command, TIMEOUT)
     except FileNotFoundError:
         raise CheckError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
+        shutil.rmtree(folder, ignore_errors=True)
         raise CheckError(f"signoff sim {bench} at {corner} took over {TIMEOUT} s") from None
     if result.returncode not in (0, 1):
         raise CheckError(f"signoff sim {bench} at {corner} exited {result.returncode}: "
@@ -256,28 +267,126 @@ def signoff_sim(bench, corner, folder, where=""):
 
 
 def check_folder(bench, corner):
-    """The --out folder of one bench's run at one corner."""
-    return RUNS / f"check_{bench}_{corner}"
+    """A new --out folder of one bench's run at one corner, of this call alone."""
+    CHECK_RUNS.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{bench}_{corner}_", dir=CHECK_RUNS))
+
+
+def inputs(bench, corner):
+    """The deck, the cells' netlists and the corner that a run of bench at corner reads."""
+    try:
+        config = runs.read_config(CONFIG)
+        spec = runs.corners(config).get(corner)
+        if spec is None:
+            raise CheckError(f"{CONFIG} has no corner {corner}")
+        decks = {entry["name"]: entry.get("deck") for entry in config.get("bench", [])}
+        if not decks.get(bench):
+            raise CheckError(f"{CONFIG} has no bench {bench} with a deck")
+        deck = runs.read_text(decks[bench])
+        template = config["library"]["schematic"]
+        netlists = [runs.read_text(template.format(cell=cell))
+                    for cell in config["library"]["cells"]]
+    except (runs.RunError, KeyError) as error:
+        raise CheckError(f"cannot read the inputs of {bench} at {corner}: {error}") from None
+    has_post = any(entry["name"] == bench and entry.get("post")
+                   for entry in config.get("bench", []))
+    return config, deck, netlists, spec, has_post
+
+
+def reused(bench, corner, params):
+    """A run folder made earlier from the same deck, netlists, corner and parameters, or None.
+
+    It looks in the specification check's runs and in earlier calls' own folders. A folder
+    whose inputs differ or cannot be read is passed over, and the bench is simulated again.
+    """
+    config, deck, netlists, spec, _ = inputs(bench, corner)
+    try:
+        key = runs.wanted_key(deck, netlists, spec, params,
+                              options=config.get("spice", {}).get("options", ""))
+    except runs.RunError as error:
+        raise CheckError(f"cannot key the inputs of {bench} at {corner}: {error}") from None
+    name = runs.folder_name(corner, params)
+    candidates = [STORE / key, SPEC_RUNS / "spec" / bench / name]
+    if CHECK_RUNS.is_dir():
+        candidates += sorted(CHECK_RUNS.glob(f"*/spec/{bench}/{name}"))
+    for folder in candidates:
+        if not (folder / "run.log").is_file():
+            continue
+        try:
+            if runs.run_key(folder) == key:
+                return folder
+        except runs.RunError as error:
+            print(f"check: passed over {folder}: {error}", flush=True)
+    return None
+
+
+def keep(out, bench):
+    """Copy each run of a signoff sim --out folder into the store, under its content key."""
+    for folder in sorted((Path(out) / "spec" / bench).glob("*")):
+        if not (folder / "run.log").is_file():
+            continue
+        try:
+            key = runs.run_key(folder)
+        except runs.RunError as error:
+            print(f"check: not kept, {folder}: {error}", flush=True)
+            continue
+        target = STORE / key
+        if target.exists():
+            shutil.rmtree(target)
+        target.mkdir(parents=True)
+        for name in KEPT:
+            if (folder / name).is_file():
+                shutil.copy2(folder / name, target / name)
+
+
+def read_reused(folder, bench, corner, where=""):
+    """Figures of a run made earlier with the same inputs."""
+    print(f"check: {label(bench, corner, where)} read from {folder}, a run with the same inputs",
+          flush=True)
+    has_post = inputs(bench, corner)[4]
+    if has_post and not (folder / "post.log").is_file():
+        raise CheckError(f"{label(bench, corner, where)}: {folder} has no post.log")
+    return read_log(folder, label(bench, corner, where), post=has_post)
 
 
 def simulate(bench, corner, where=None):
     """Figures of one bench at one corner, at the inputs of WHERE unless told."""
     if where is None:
         where = WHERE.get(bench, "")
+    folder = reused(bench, corner, runs.where_params(where))
+    if folder is not None:
+        return read_reused(folder, bench, corner, where)
     folder = check_folder(bench, corner)
     text = signoff_sim(bench, corner, folder, where)
-    return read_point(text, folder, bench, corner, where)
+    figures = read_point(text, folder, bench, corner, where)
+    keep(folder, bench)
+    return figures
 
 
 def simulate_points(bench, corner, expected=()):
     """Figures of every point that a bench printed at one corner, keyed by its row inputs.
 
     A bench without rows has one point, keyed "". Each point of expected must be printed.
+    Where every nominal point of the bench's rows has a run with the same inputs, those runs
+    are read instead.
     """
-    folder = check_folder(bench, corner)
-    text = signoff_sim(bench, corner, folder)
-    points = {where: read_point(text, folder, bench, corner, where)
-              for where in printed_points(text, bench, corner)}
+    config = inputs(bench, corner)[0]
+    wanted = runs.bench_points(config, bench)
+    found = {}
+    for params in wanted:
+        folder = reused(bench, corner, params)
+        if folder is None:
+            break
+        where = " ".join(f"{name}={value:g}" for name, value in sorted(params.items()))
+        found[where] = read_reused(folder, bench, corner, where)
+    if len(found) == len(wanted):
+        points = found
+    else:
+        folder = check_folder(bench, corner)
+        text = signoff_sim(bench, corner, folder)
+        points = {where: read_point(text, folder, bench, corner, where)
+                  for where in printed_points(text, bench, corner)}
+        keep(folder, bench)
     if not points:
         raise CheckError(f"no figures of bench {bench} at {corner} in the simulator's output")
     for where in expected:
@@ -389,23 +498,29 @@ def run(design, corner, simulator=simulate, point_simulator=None, only=None):
     def wanted(name):
         return only is None or name in only
 
-    measured = {}
+    # every bench that the wanted figures need, simulated side by side on the cores
+    benches = [bench for loop in LOOPS for figure, bench, *_ in CHECKS if wanted(f"{figure}_{loop}")]
+    benches += ["handover" for figure, *_ in HANDOVER if wanted(figure)]
+    benches += [bench for figure, bench, *_ in FOLLOWER if wanted(figure)]
+    benches = list(dict.fromkeys(benches))
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {bench: pool.submit(simulator, bench, corner) for bench in benches}
+        if wanted("cmrr"):
+            futures["cmrr points"] = pool.submit(point_simulator, "cmrr", corner)
+        measured = {bench: future.result() for bench, future in futures.items()}
+
     results = []
     for loop in LOOPS:
         for figure, bench, kind, tolerance in CHECKS:
             name = f"{figure}_{loop}"
             if not wanted(name):
                 continue
-            if bench not in measured:
-                measured[bench] = simulator(bench, corner)
             value = single(measured[bench], bench, name)
             results.append(compare(name, predicted(design, loop, figure, corner), value, kind,
                                    tolerance))
     for figure, kind, tolerance in HANDOVER:
         if not wanted(figure):
             continue
-        if "handover" not in measured:
-            measured["handover"] = simulator("handover", corner)
         value = single(measured["handover"], "handover", figure)
         expected = record_predicted(design, "ht_bias", "handover predictions", figure, corner)
         results.append(compare(figure, expected, value, kind, tolerance))
@@ -414,8 +529,6 @@ def run(design, corner, simulator=simulate, point_simulator=None, only=None):
     for figure, bench, kind, tolerance in FOLLOWER:
         if not wanted(figure):
             continue
-        if bench not in measured:
-            measured[bench] = simulator(bench, corner)
         value = single(measured[bench], bench, figure)
         expected = record_predicted(design, "haytail_ota", "predictions of haytail_ota", figure,
                                     corner)
@@ -423,8 +536,13 @@ def run(design, corner, simulator=simulate, point_simulator=None, only=None):
 
     # the CMRR at every VCM of the row
     if wanted("cmrr"):
-        results += cmrr_points(design, corner, point_simulator("cmrr", corner))
+        results += cmrr_points(design, corner, measured["cmrr points"])
     return results
+
+
+def workers():
+    """How many benches run side by side: the cores that this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def main(argv=None):

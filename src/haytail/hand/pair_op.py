@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from haytail import spice
+from haytail import runs, spice
 from haytail.design import tail
 
 HERE = Path(__file__).resolve().parent
@@ -33,7 +33,6 @@ WIDE = (8, 16, 32)
 
 BEGIN = "figures begin"
 END = "figures end"
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 KEYS = ("corner", "ngspice", "template", "fingers", "finger_w", "l", "figures")
 
 
@@ -125,8 +124,7 @@ def parse(text, source="log"):
 
     # stop at any error ngspice reported
     for number, line in enumerate(lines, 1):
-        stripped = line.strip().lower()
-        if stripped.startswith("error") or stripped.endswith("failed!"):
+        if runs.error_line(line) is not None:
             raise HandError(f"{source}: line {number}: ngspice reported {line.strip()!r}")
 
     # read every line between the markers
@@ -146,16 +144,14 @@ def parse(text, source="log"):
             continue
         if not inside or not stripped:
             continue
-        match = FIGURE_LINE.match(stripped)
+        match = runs.PRINTED.match(stripped)
         if not match:
             raise HandError(f"{source}: line {number}: not a figure line: {stripped!r}")
-        name, field = match.groups()
+        name = match["name"]
         try:
-            value = float(field)
-        except ValueError:
-            raise HandError(f"{source}: line {number}: {name} is not a number: {field!r}") from None
-        if not math.isfinite(value):
-            raise HandError(f"{source}: line {number}: {name} is not finite")
+            value = runs.number(name, match["value"], f"{source}: line {number}")
+        except runs.RunError as error:
+            raise HandError(str(error)) from None
         if name not in FIGURES:
             raise HandError(f"{source}: line {number}: {name} is not a figure of the deck")
         if name in figures:
