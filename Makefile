@@ -216,8 +216,17 @@ stepped-case: netlists
 pair-report: venv
 	$(PY) -m haytail.symmetry --signoff build/signoff/haytail_ota --out reports/pair_symmetry.md
 
+# the prediction test spends a minute or two in ngspice, mostly on one core, so the other
+# tests run beside it
 test: netlists
-	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory -j 2 test-prediction test-others
+
+.PHONY: test-prediction test-others
+test-prediction: netlists
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_prediction.py
+
+test-others: netlists
+	$(PY) -m pytest -q -p no:cacheprovider --ignore tests/test_prediction.py
 
 clean:
 	rm -rf build
