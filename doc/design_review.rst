@@ -18,8 +18,9 @@ fourth reading of the handover at VCM 0.6 V, backed by a schematic core of both
 pairs, both loops and the summing stage at 10 kHz. Rows C1 to C5 were found
 while the CMRR prediction was held against the cmrr and tail benches and the
 deep-N-well study was run, and N1 while the noise prediction was held against
-the noise bench. The plan was fixed for every row without easing any
-requirement or limit of the specification.
+the noise bench. Row V5 comes from the review of the plan and was worked
+when the CI time was cut before the block is drawn. The plan was fixed for
+every row without easing any requirement or limit of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -688,6 +689,40 @@ requirement or limit of the specification.
        columns of the mirrored rows across the tail track, fails
        ``pair_p_cm`` at 96.6 dB. The report "Symmetry of the input-pair
        cells" gives the capacitances, every corner and a hand check.
+   * - V5. The CI budget is spent before the block is drawn
+     - ``.ci/run`` took 51 min 0 s on 2 cores on 8ce3148, in a clean clone
+       with an empty HOME (``taskset -c 0,1``): 1406 s in the specification
+       check and 1170 s in the faults. The plan put the cost in loading the
+       kit's models, 2.4 s a run, but under signoff's own ngspice settings a
+       run loads them in 0.85 s (cmrr bench at tt_27). The cost is the
+       operating point: a Newton solve from the kit's starting junction
+       voltages does not converge on the whole block, so every solve goes
+       through dynamic gmin stepping, about 1,000 iterations and 0.5 s, and
+       every AC analysis solves it again. The cmrr bench made 5 solves a run
+       and 18 at VCM 0.6 V, loop 29 and tailloop 57 a corner, and the
+       minimum-L fault repeats the cmrr row's 195 runs one at a time. The
+       sizing took 185 s, 141 s of it building 12 interpolants at each of
+       33,680 table lookups, and ran in ``make test`` and in two faults.
+     - serious
+     - The rows' cmrr runs make only the two AC analyses that ``cmrr_db``
+       needs and take the DC figures from the first one's operating point;
+       the slope of Gm and the points around 0.6 V come with ``study = 1``,
+       which only the CMRR report and the deep-N-well study set. loop and
+       tailloop print the row's own VCM among the 13 from the row's runs.
+       Every run uses KLU. One interpolant holds every quantity of a curve
+       (185 s to 19 s, the same ``build/design.json``). The prediction test
+       reads runs with the same inputs by content key, which the faults that
+       change only Python and the clean copies take from the runs of
+       ``make test``, and runs its benches side by side. A ``.nodeset`` of
+       the 15 block nets at the solution cut a solve to 30 iterations, but
+       the same nodesets at another corner or VCM, or 5 mV off, fell back to
+       gmin stepping, so no deck carries them.
+     - ``.ci/run`` on a clean clone of 97f7458: 27 min 34 s on 2 cores and
+       14 min 10 s on 8, with the same 849 tests, rows, points, samples and
+       faults (README, section "CI time"). The stepped points equal separate
+       runs at tt_27 (``tests/test_stepped.py``). The drawn block is not
+       measured yet: its layout checks and every run on extracted netlists
+       are projected in the README.
 
 ``ht_pair_n`` and ``ht_pair_p`` are drawn and pass DRC, LVS and extraction in
 ``signoff run``, and each holds its own common-mode row (L1). Both tail loops,

@@ -123,6 +123,22 @@ Each step also runs by its own target:
 | `make dnw-study` | the deep-N-well study alone, on its own configuration `signoff/study_dnw.toml` |
 | `make clean` | removes `build` |
 
+## CI time
+
+`.ci/run` on a clean clone of 97f7458 with an empty HOME, pinned to two cores with `taskset -c 0,1` and on all eight cores of the machine. CPU time is the busy time of the cores that the run used, sampled every 2 s from `/proc/stat`. Nothing else ran during the 8-core run, and during the 2-core run only short single-core ngspice runs, on other cores.
+
+| stage | 2 cores, wall | 2 cores, CPU | 8 cores, wall | 8 cores, CPU |
+| --- | --- | --- | --- | --- |
+| `make test`: venv, gm/ID tables, sizing, netlists, the tests | 289 s | 481 s | 158 s | 493 s |
+| `make signoff` up to the end of the specification check, with DRC, LVS and extraction of the pair cells beside it | 869 s | 1717 s | 219 s | 1704 s |
+| `make signoff`: the faults | 495 s | 851 s | 472 s | 910 s |
+| pair report and the check of committed files | 1 s | 0 s | 1 s | 3 s |
+| whole | 1654 s (27 min 34 s) | 3049 s | 850 s (14 min 10 s) | 3110 s |
+
+The specification check makes 235 runs of the cmrr bench, 15 each of loop and tailloop (each stepping the 13 VCM points of the cmrr row), and 15 each of op, handover, tailloop_cells, psrr, noise, step and pair_cm. Most of a run's time goes into the operating point, which ngspice solves again for every AC analysis by gmin stepping (about 0.5 s at tt_27), not into loading the kit's models (0.85 s a run). The minimum-L fault runs the cmrr row's 195 runs one at a time and sets the length of the fault stage.
+
+The drawn block adds DRC, LVS and extraction of five more cells and runs every row on extracted netlists. The pair cells give the measure: DRC, LVS and extraction of both took 9 s, 1 s and 1 s in the run above, about 6 s a cell; and the pair_cm bench at tt_27 spent 0.046 s in its analyses on the extracted cells against 0.045 s on the schematics (median of nine ngspice runs each on one core), a factor of 1.03 for cells that carry 46 parasitic capacitors. At that factor the drawn block would take about 29 min on 2 cores (1654 s, plus 3 % of the specification check, 30 s of layout checks and the two layout faults of the plan at about 20 s each, like `drain_lengthened`). The block's own wiring will carry far more parasitics than the pair cells, so the factor is a lower bound, and the time must be measured again after each drawn cell (design review, row V5).
+
 ## Documents
 
 The user guides:
