@@ -501,7 +501,7 @@ def fake_signoff(monkeypatch, tmp_path, lines, returncode=0, logs=None):
     test_reuse.py.
     """
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(check, "reused", lambda bench, corner, params: None)
+    monkeypatch.setattr(check, "reused", lambda bench, corner, params, known=None: None)
     monkeypatch.setattr(check, "inputs", lambda bench, corner: (
         {"spec": [{"figure": "cmrr.cmrr_db", "at": {"vcm": [0.6, 0.65, 0.9]}}]}, "", [], {}, False))
     commands = []

@@ -141,7 +141,7 @@ LOOP_FIGURES = (("ycm_n", "ycm_10k", "predictions", "S"),
                 ("yof_n", "yof_10k", "predictions", "S"),
                 ("gain_10k_n", "gain_10k", "loop_predictions", "dB"))
 
-def run_key(name):
+def run_point(name):
     """(corner, vcm, sample) of a run folder's name, as in "fs_m40_study_1.0_vcm_0.6" or
     "tt_27_study_1.0_vcm_0.9_sample_12", or None for a folder of no run at a VCM."""
     try:
@@ -181,7 +181,7 @@ def read_runs(folder):
         raise CmrrError(f"{folder}: no such folder")
     found = {}
     for path in sorted(folder.iterdir()):
-        key = run_key(path.name)
+        key = run_point(path.name)
         if not path.is_dir() or key is None:
             continue
         if key in found:

@@ -242,7 +242,7 @@ def index_runs(folder):
         raise DnwError(f"{folder}: no such folder")
     runs = {}
     for path in folder.iterdir():
-        key = cmrr.run_key(path.name)
+        key = cmrr.run_point(path.name)
         if path.is_dir() and key is not None:
             if key in runs:
                 raise DnwError(f"{folder}: two runs at {key}")

@@ -15,6 +15,7 @@ a new one. Comments, blank lines, letter case and spacing do not count, since ng
 none of them.
 """
 
+import csv
 import hashlib
 import json
 import math
@@ -473,8 +474,6 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 def read_values(out):
     """Every value of spec/values.csv under a signoff --out folder, as (row, where, value) in
     the table's order."""
-    import csv
-
     path = Path(out) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:

@@ -293,13 +293,14 @@ def inputs(bench, corner):
     return config, deck, netlists, spec, has_post
 
 
-def reused(bench, corner, params):
+def reused(bench, corner, params, known=None):
     """A run folder made earlier from the same deck, netlists, corner and parameters, or None.
 
-    It looks in the specification check's runs and in earlier calls' own folders. A folder
-    whose inputs differ or cannot be read is passed over, and the bench is simulated again.
+    It looks in the store, in the specification check's runs and in earlier calls' own
+    folders. A folder whose inputs differ or cannot be read is passed over, and the bench is
+    simulated again. known is what inputs() gave for the bench and corner, if already read.
     """
-    config, deck, netlists, spec, _ = inputs(bench, corner)
+    config, deck, netlists, spec, _ = known or inputs(bench, corner)
     try:
         key = runs.wanted_key(deck, netlists, spec, params,
                               options=config.get("spice", {}).get("options", ""))
@@ -339,11 +340,11 @@ def keep(out, bench):
                 shutil.copy2(folder / name, target / name)
 
 
-def read_reused(folder, bench, corner, where=""):
-    """Figures of a run made earlier with the same inputs."""
+def read_reused(folder, bench, corner, where, has_post):
+    """Figures of a run made earlier with the same inputs; has_post, if the bench has a post
+    script, whose post.log the run must hold."""
     print(f"check: {label(bench, corner, where)} read from {folder}, a run with the same inputs",
           flush=True)
-    has_post = inputs(bench, corner)[4]
     if has_post and not (folder / "post.log").is_file():
         raise CheckError(f"{label(bench, corner, where)}: {folder} has no post.log")
     return read_log(folder, label(bench, corner, where), post=has_post)
@@ -353,9 +354,10 @@ def simulate(bench, corner, where=None):
     """Figures of one bench at one corner, at the inputs of WHERE unless told."""
     if where is None:
         where = WHERE.get(bench, "")
-    folder = reused(bench, corner, runs.where_params(where))
+    known = inputs(bench, corner)
+    folder = reused(bench, corner, runs.where_params(where), known)
     if folder is not None:
-        return read_reused(folder, bench, corner, where)
+        return read_reused(folder, bench, corner, where, known[4])
     folder = check_folder(bench, corner)
     text = signoff_sim(bench, corner, folder, where)
     figures = read_point(text, folder, bench, corner, where)
@@ -370,15 +372,15 @@ def simulate_points(bench, corner, expected=()):
     Where every nominal point of the bench's rows has a run with the same inputs, those runs
     are read instead.
     """
-    config = inputs(bench, corner)[0]
-    wanted = runs.bench_points(config, bench)
+    known = inputs(bench, corner)
+    wanted = runs.bench_points(known[0], bench)
     found = {}
     for params in wanted:
-        folder = reused(bench, corner, params)
+        folder = reused(bench, corner, params, known)
         if folder is None:
             break
         where = " ".join(f"{name}={value:g}" for name, value in sorted(params.items()))
-        found[where] = read_reused(folder, bench, corner, where)
+        found[where] = read_reused(folder, bench, corner, where, known[4])
     if len(found) == len(wanted):
         points = found
     else:
